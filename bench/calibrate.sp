@@ -1,0 +1,46 @@
+calibrate: one calibration with the controller co-simulated
+* ==============================================================================
+* calibrate.sp : one calibration with the controller co-simulated
+* ==============================================================================
+* LO and RF are parked at their DC bias, as at the start of a burst.
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuit/blocks.sp
+.include sources.sp
+.include controller_cosim.sp
+
+.param lo_on=0
+.param rf_on=0
+.param t_start=120n
+.param t_stop=1.6u
+
+* device under test
+Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
++ code4 code3 code2 code1 code0 cal_en clk cmp mixer
+
+* calibration controller
+Xctl vdd 0 clk rst_n en cal_start cmp code4 code3 code2 code1 code0 cal_en cal_done
++ calibration_controller_cosim
+
+* reset and start, 0.5 ns edges through 50 ohm
+Vrst     rst_source   0 PWL(0 0 40n 0 40.5n {vdd})
+Rrst     rst_source   rst_n 50
+Vstart   start_source 0 PWL(0 0 {t_start} 0 {t_start+0.5n} {vdd} {t_start+100n} {vdd} {t_start+100.5n} 0)
+Rstart   start_source cal_start 50
+
+* results
+.meas tran t_done   when v(cal_done)='vdd/2' rise=1
+.meas tran cycles   param='ceil((t_done-t_start)/50n)'
+.meas tran bit4     find v(code4) at='t_stop-10n'
+.meas tran bit3     find v(code3) at='t_stop-10n'
+.meas tran bit2     find v(code2) at='t_stop-10n'
+.meas tran bit1     find v(code1) at='t_stop-10n'
+.meas tran bit0     find v(code0) at='t_stop-10n'
+.meas tran code     param='(bit4>vdd/2)*16+(bit3>vdd/2)*8+(bit2>vdd/2)*4+(bit1>vdd/2)*2+(bit0>vdd/2)'
+.meas tran drop_start_mv avg par('1000*(v(vdd)-v(xdut.rep))') from='t_start+150n' to='t_start+200n'
+
+.control
+set num_threads=1
+tran 0.2n 1.6u 0 0.2n
+.endc
+.end

@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# calibrated.py : calibrate once, then measure at the stored code
+# ==============================================================================
+"""Run the calibration deck with the controller co-simulated, read the stored
+code, then run a measuring deck with that code on the code pins, in the same
+run folder. Both decks take the sign-off header and netlist of this run."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                    r"no such vector|undefined parameter|unable to open|failed!", re.I | re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+# ------------------------------------------------------------------------------
+# Deck assembly
+# ------------------------------------------------------------------------------
+
+def assemble(deck, params):
+    """The deck's body on this run's models and cells, with params set last."""
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    lines = deck.read_text().split("\n")
+    body = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".lib":
+            continue
+        if words and words[0].lower() == ".include":
+            target = (deck.parent / words[1].strip("'\"")).resolve()
+            if target.name == "blocks.sp":
+                body += [f'.include "{ROOT / "circuit" / "mixer_core.sp"}"', f'.include "{ROOT / "circuit" / "mixer.sp"}"']
+                continue
+            if not target.is_file():
+                raise BenchError(f"{deck.name}: cannot find {words[1]}")
+            line = f'.include "{target}"'
+        if words and words[0].lower() == ".end":
+            body += [f".param {name}={value}" for name, value in params.items()]
+        body.append(line)
+    return "\n".join(body) + "\n"
+
+
+def simulate(deck, params, folder):
+    """Run one deck in the folder and return its log; any ngspice error raises."""
+    target = folder / deck.name
+    target.write_text(assemble(deck, params))
+    log = target.with_suffix(".log")
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", target.name], cwd=folder, stdout=stream,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode} on {target.name}; see {log}")
+    if found := ERRORS.search(text):
+        raise BenchError(f"{target.name}: '{found.group(0).strip()}'; see {log}")
+    return text
+
+
+def figures(text):
+    return {match[1].lower(): float(match[2])
+            for match in re.finditer(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", text)}
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck", type=Path, help="measuring deck")
+    parser.add_argument("--calibration", type=Path, default=ROOT / "bench" / "calibrate.sp")
+    parser.add_argument("--post", default="", help="command run in the folder after the measuring deck")
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE for the measuring deck")
+    parser.add_argument("--figures", default="", help="comma-separated measures of the measuring deck to print")
+    arguments = parser.parse_args()
+    folder = Path(environment("SIGNOFF_DIR"))
+
+    link = folder / "calibration_cosim.vvp"
+    built = ROOT / "build" / "cosim" / "calibration_cosim.vvp"
+    if not built.is_file():
+        raise BenchError(f"{built} is missing; run make first")
+    link.unlink(missing_ok=True)
+    link.symlink_to(built)
+
+    found = figures(simulate(arguments.calibration.resolve(), {}, folder))
+    for name in ("code", "cycles"):
+        if name not in found:
+            raise BenchError(f"the calibration deck printed no {name}")
+    code = found["code"]
+    if code != int(code) or not 0 <= code <= 31:
+        raise BenchError(f"the calibration deck printed code = {code}, not a 5-bit code")
+    print(f"code = {int(code)}")
+    print(f"cycles = {int(found['cycles'])}")
+
+    params = {"code": int(code)} | dict(item.split("=", 1) for item in arguments.param)
+    measured = figures(simulate(arguments.deck.resolve(), params, folder))
+    for name in filter(None, arguments.figures.split(",")):
+        if name not in measured:
+            raise BenchError(f"the measuring deck printed no {name}")
+        print(f"{name} = {measured[name]:.6g}")
+
+    if arguments.post:
+        done = subprocess.run(arguments.post, shell=True, cwd=folder, capture_output=True, text=True)
+        sys.stderr.write(done.stderr)
+        if done.returncode != 0:
+            raise BenchError(f"the post command failed: {done.stderr.strip()[-300:]}")
+        sys.stdout.write(done.stdout)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

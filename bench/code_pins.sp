@@ -1,0 +1,20 @@
+* ==============================================================================
+* code_pins.sp : stored code and calibration enable on pins
+* ==============================================================================
+
+.param code=16
+.param cal_en_level=0
+
+* code bits, through 50 ohm
+Vcode4   code4_source 0    {vdd*(floor(code/16)-2*floor(code/32))}
+Vcode3   code3_source 0    {vdd*(floor(code/8)-2*floor(code/16))}
+Vcode2   code2_source 0    {vdd*(floor(code/4)-2*floor(code/8))}
+Vcode1   code1_source 0    {vdd*(floor(code/2)-2*floor(code/4))}
+Vcode0   code0_source 0    {vdd*(code-2*floor(code/2))}
+Rcode4   code4_source code4 50
+Rcode3   code3_source code3 50
+Rcode2   code2_source code2 50
+Rcode1   code1_source code1 50
+Rcode0   code0_source code0 50
+Vcal_en  cal_en_source 0   {vdd*cal_en_level}
+Rcal_en  cal_en_source cal_en 50

@@ -1,0 +1,23 @@
+pins: conversion gain with the code on pins
+* ==============================================================================
+* pins.sp : conversion gain with the code on pins
+* ==============================================================================
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuit/blocks.sp
+.include sources.sp
+.include code_pins.sp
+
+* device under test
+Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
++ code4 code3 code2 code1 code0 cal_en clk cmp mixer
+
+.control
+set num_threads=1
+tran 5p 80n 0 5p
+linearize v(if_p) v(if_n) v(xdut.xcore.xgm.gate)
+set wr_singlescale
+set wr_vecnames
+wrdata pins.txt v(if_p) v(if_n) v(xdut.xcore.xgm.gate)
+.endc
+.end

@@ -1,0 +1,28 @@
+replica_drop: replica load drop at the code on pins
+* ==============================================================================
+* replica_drop.sp : replica load drop at the code on pins
+* ==============================================================================
+* cal_en is held high on its pin, so the replica, the divider and the
+* comparator run as in the last cycles of a calibration.
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuit/blocks.sp
+.include sources.sp
+.include code_pins.sp
+
+.param lo_on=0
+.param rf_on=0
+.param cal_en_level=1
+
+* device under test
+Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
++ code4 code3 code2 code1 code0 cal_en clk cmp mixer
+
+.meas tran drop_mv avg par('1000*(v(vdd)-v(xdut.rep))') from=150n to=250n
+.meas tran tap_mv  avg par('1000*(v(vdd)-v(xdut.tap))') from=150n to=250n
+
+.control
+set num_threads=1
+tran 0.2n 250n 0 0.2n
+.endc
+.end

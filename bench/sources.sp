@@ -1,0 +1,45 @@
+* ==============================================================================
+* sources.sp : supplies, ports and load around the mixer
+* ==============================================================================
+* RF and LO are 50 ohm sources set by available power. A deck parks them at
+* their DC bias with rf_on=0 or lo_on=0, and delays enable with en_start=0.
+
+.param rf_dbm=-40
+.param lo_dbm=0
+.param rf_on=1
+.param lo_on=1
+.param rf_emf={rf_on*sqrt(8*50*1e-3*pwr(10, rf_dbm/10))}
+.param lo_emf={lo_on*sqrt(8*50*1e-3*pwr(10, lo_dbm/10))}
+.param f_rf=1.9e9
+.param f_lo=1.8e9
+.param t_en=1n
+.param en_start=1
+
+* supply and references
+Vdd      vdd       0       {vdd}
+Vref     vdd       vref    1.2
+Ibias    ibias     0       PWL(0 {10u*en_start} {t_en} {10u*en_start} {t_en+0.5n} 10u)
+
+* RF port
+Vrf      rf_source 0       SIN(0 {rf_emf} {f_rf})
+Rrf      rf_source rf      50
+
+* LO ports, 180 degrees apart
+Vlop     lop_source 0      SIN(0 {lo_emf} {f_lo})
+Vlon     lon_source 0      SIN(0 {-lo_emf} {f_lo})
+Rlop     lop_source lo_p   50
+Rlon     lon_source lo_n   50
+
+* enable and clock, 0.5 ns edges through 50 ohm
+Ven      en_source 0       PWL(0 {vdd*en_start} {t_en} {vdd*en_start} {t_en+0.5n} {vdd})
+Ren      en_source en      50
+Vclk     clk_source 0      PULSE(0 {vdd} 0 0.5n 0.5n 24.5n 50n)
+Rclk     clk_source clk    50
+
+* IF load, 2 kohm and 1 pF per side
+Rif      if_p      if_n    4k
+Cifp     if_p      0       1p
+Cifn     if_n      0       1p
+
+* comparator output load, one standard-cell input
+Ccmp     cmp       0       5f

@@ -1,0 +1,17 @@
+* ==============================================================================
+* port_termination.sp : 50 ohm termination of the RF port
+* ==============================================================================
+* Four Rc units in parallel give 50 ohm, so the termination tracks the loads.
+
+.subckt port_termination rf vss
+
+* termination units, 200 ohm each
+XR1 rf vss vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+XR2 rf vss vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+XR3 rf vss vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+XR4 rf vss vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+
+* wire estimate
+Cw_rf rf vss 20f
+
+.ends port_termination

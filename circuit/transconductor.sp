@@ -1,0 +1,37 @@
+* ==============================================================================
+* transconductor.sp : common-source RF stage on the bias mirror
+* ==============================================================================
+* M1 is the output device of a 1:20 mirror fed by the current DAC at mirror.
+* RF reaches its gate through C_c, and R_b brings the bias from the mirror.
+
+.subckt transconductor vdd vss rf mirror tail en
+
+* mirror reference, 5.4/0.25 in 2 fingers of 2.7 um
+XMref mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.25 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96
+
+* RF device, 20 x Mref in 40 fingers
+* 108 um sets gm/Id near 9 at 2 mA, centring the gain window over corners.
+* L = 0.25 um halves the current rise as the LO lifts the tail.
+XM1 tail gate vss vss sky130_fd_pr__nfet_01v8 w=108 l=0.25 nf=40 ad=15.66 as=16.44 pd=119.6 ps=125.58
+
+* RF coupling, 2 pF
+XCc rf gate sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* gate bias resistor, 3 kohm
+* R_b C_c near 7 ns for wake, and 3 kohm against 42 ohm of C_c at 1.9 GHz
+XRb mirror gate vss sky130_fd_pr__res_high_po w=1.41 l=11.82
+
+* enable
+XMenp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMenn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* pull-down, 2/0.15 drains the mirror node within a few ns in power-down
+XMoff mirror en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire estimates
+Cw_mirror mirror vss 10f
+Cw_gate   gate   vss 10f
+Cw_tail   tail   vss 15f
+Cw_rf     rf     vss 10f
+Cw_en_b   en_b   vss 2f
+
+.ends transconductor
