@@ -66,6 +66,17 @@ def gain_db(amplitude, reference):
     return 20 * math.log10(amplitude / reference)
 
 
+def isolation_db(amplitude, port_ohms, available_dbm):
+    """Available power in dBm over the power that a tone of this peak amplitude
+    delivers into a resistive port."""
+    if not amplitude > 0:
+        raise AnalysisError("leakage tone is zero")
+    if not port_ohms > 0:
+        raise AnalysisError(f"port resistance {port_ohms} is not positive")
+    delivered_dbm = 10 * math.log10(amplitude ** 2 / (2 * port_ohms) / 1e-3)
+    return available_dbm - delivered_dbm
+
+
 # ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
@@ -81,13 +92,21 @@ def build_parser():
     parser.add_argument("--to", dest="stop", type=float, required=True, help="window end (s), excluded")
     parser.add_argument("--ref", help="reference column; prints the gain in dB")
     parser.add_argument("--ref-freq", type=positive, help="reference frequency (Hz), default --freq")
-    parser.add_argument("--name", help="figure name, default amplitude or gain_db")
+    parser.add_argument("--below-dbm", type=float,
+                        help="available power (dBm); prints it over the tone's power into --port-ohms")
+    parser.add_argument("--port-ohms", type=positive, default=50.0, help="port resistance, default 50")
+    parser.add_argument("--name", help="figure name, default amplitude, gain_db or isolation_db")
     return parser
 
 
 def measure(arguments):
     waveform = read(arguments.file)
     amplitude, _ = tone(waveform, arguments.signal, arguments.freq, arguments.start, arguments.stop)
+    if arguments.below_dbm is not None:
+        if arguments.ref is not None:
+            raise AnalysisError("--below-dbm and --ref exclude each other")
+        return [(arguments.name or "isolation_db",
+                 isolation_db(amplitude, arguments.port_ohms, arguments.below_dbm))]
     if arguments.ref is None:
         if arguments.ref_freq is not None:
             raise AnalysisError("--ref-freq needs --ref")

@@ -7,6 +7,7 @@ calibrate: one calibration with the controller co-simulated
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/blocks.sp
 .include sources.sp
+.include rf_port.sp
 .include controller_cosim.sp
 
 .param lo_on=0
@@ -29,8 +30,9 @@ Vstart   start_source 0 PWL(0 0 {t_start} 0 {t_start+0.5n} {vdd} {t_start+100n} 
 Rstart   start_source cal_start 50
 
 * results
+.meas tran t_first  when v(clk)='vdd/2' rise=1 from={t_start}
 .meas tran t_done   when v(cal_done)='vdd/2' rise=1
-.meas tran cycles   param='ceil((t_done-t_start)/50n)'
+.meas tran cycles   param='floor((t_done-t_first)/50n+0.5)'
 .meas tran bit4     find v(code4) at='t_stop-10n'
 .meas tran bit3     find v(code3) at='t_stop-10n'
 .meas tran bit2     find v(code2) at='t_stop-10n'
@@ -39,8 +41,9 @@ Rstart   start_source cal_start 50
 .meas tran code     param='(bit4>vdd/2)*16+(bit3>vdd/2)*8+(bit2>vdd/2)*4+(bit1>vdd/2)*2+(bit0>vdd/2)'
 .meas tran drop_start_mv avg par('1000*(v(vdd)-v(xdut.rep))') from='t_start+150n' to='t_start+200n'
 
+.tran 0.2n 1.6u 0 0.2n
+
 .control
 set num_threads=1
-tran 0.2n 1.6u 0 0.2n
 .endc
 .end

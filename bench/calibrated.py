@@ -118,7 +118,9 @@ def main():
         print(f"{name} = {measured[name]:.6g}")
 
     if arguments.post:
-        done = subprocess.run(arguments.post, shell=True, cwd=folder, capture_output=True, text=True)
+        path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
+        done = subprocess.run(arguments.post, shell=True, cwd=folder, capture_output=True, text=True,
+                              env=os.environ | {"PYTHONPATH": path})
         sys.stderr.write(done.stderr)
         if done.returncode != 0:
             raise BenchError(f"the post command failed: {done.stderr.strip()[-300:]}")

@@ -6,6 +6,7 @@ pins: conversion gain with the code on pins
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/blocks.sp
 .include sources.sp
+.include rf_port.sp
 .include code_pins.sp
 
 * device under test

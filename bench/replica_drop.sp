@@ -8,6 +8,7 @@ replica_drop: replica load drop at the code on pins
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/blocks.sp
 .include sources.sp
+.include rf_port.sp
 .include code_pins.sp
 
 .param lo_on=0
@@ -21,8 +22,9 @@ Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
 .meas tran drop_mv avg par('1000*(v(vdd)-v(xdut.rep))') from=150n to=250n
 .meas tran tap_mv  avg par('1000*(v(vdd)-v(xdut.tap))') from=150n to=250n
 
+.tran 0.2n 250n 0 0.2n
+
 .control
 set num_threads=1
-tran 0.2n 250n 0 0.2n
 .endc
 .end

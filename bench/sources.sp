@@ -1,16 +1,12 @@
 * ==============================================================================
 * sources.sp : supplies, ports and load around the mixer
 * ==============================================================================
-* RF and LO are 50 ohm sources set by available power. A deck parks them at
-* their DC bias with rf_on=0 or lo_on=0, and delays enable with en_start=0.
+* The LO ports are 50 ohm sources set by available power. A deck parks them
+* at their DC bias with lo_on=0, and delays enable with en_start=0.
 
-.param rf_dbm=-40
 .param lo_dbm=0
-.param rf_on=1
 .param lo_on=1
-.param rf_emf={rf_on*sqrt(8*50*1e-3*pwr(10, rf_dbm/10))}
 .param lo_emf={lo_on*sqrt(8*50*1e-3*pwr(10, lo_dbm/10))}
-.param f_rf=1.9e9
 .param f_lo=1.8e9
 .param t_en=1n
 .param en_start=1
@@ -19,10 +15,6 @@
 Vdd      vdd       0       {vdd}
 Vref     vdd       vref    1.2
 Ibias    ibias     0       PWL(0 {10u*en_start} {t_en} {10u*en_start} {t_en+0.5n} 10u)
-
-* RF port
-Vrf      rf_source 0       SIN(0 {rf_emf} {f_rf})
-Rrf      rf_source rf      50
 
 * LO ports, 180 degrees apart
 Vlop     lop_source 0      SIN(0 {lo_emf} {f_lo})

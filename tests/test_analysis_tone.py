@@ -112,3 +112,29 @@ def test_zero_reference(capsys):
     assert status == 1
     assert captured.out == ""
     assert captured.err.startswith("error: reference tone is zero")
+
+
+# ------------------------------------------------------------------------------
+# Isolation
+# ------------------------------------------------------------------------------
+
+def test_isolation_of_a_known_leak():
+    # 0.1 V peak into 50 ohm is 0.1 mW, -10 dBm, so 0 dBm sits 10 dB above it.
+    assert tone_tool.isolation_db(0.1, 50, 0) == pytest.approx(10.0, abs=1e-9)
+    # A leak twice as large is 6.02 dB less isolation, never more.
+    assert tone_tool.isolation_db(0.2, 50, 0) == pytest.approx(10.0 - 20 * math.log10(2), abs=1e-9)
+
+
+def test_isolation_from_the_command(tmp_path, capsys):
+    time = np.arange(4001) * STEP
+    path = tmp_path / "leak.txt"
+    write(path, ["time", "v(rf)"], [time, 0.1 * np.sin(2 * np.pi * LO * time)])
+    name, value = figures(capsys, path, "--signal", "v(rf)", "--freq", LO, "--from", 0, "--to", 20e-9,
+                          "--below-dbm", 0, "--name", "lo_rf_db")
+    assert name == "lo_rf_db"
+    assert value == pytest.approx(10.0, abs=0.01)
+
+
+def test_isolation_rejects_a_silent_port():
+    with pytest.raises(AnalysisError):
+        tone_tool.isolation_db(0.0, 50, 0)

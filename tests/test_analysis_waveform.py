@@ -13,7 +13,7 @@ from analysis.waveform import AnalysisError, parse_expression, read, write
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "analysis"
-TOOLS = ["tone", "compression", "intercept", "noise", "settling", "power"]
+TOOLS = ["tone", "compression", "intercept", "noise", "settling"]
 
 
 # ------------------------------------------------------------------------------
@@ -130,7 +130,6 @@ def test_command_refuses_missing_file(tool):
         "noise":       ["--gain", "2", "--freq", "1e8", "--units", "V/rtHz", "--state", "1"],
         "settling":    ["--signal", "v(a)", "--freq", "1e8", "--enable", "3e-7",
                         "--final-from", "9e-7", "--final-to", "1e-6"],
-        "power":       ["--current", "i(vdd)", "--voltage", "1.8", "--from", "0", "--to", "1e-8"],
     }[tool]
     result = command(tool, *arguments, str(CASES / "missing.txt"))
     assert result.returncode == 1

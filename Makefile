@@ -1,0 +1,39 @@
+# ==============================================================================
+# Makefile : build, simulate and sign off the mixer
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+JOBS    ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sim test test-own signoff clean
+
+all: logic
+
+include rtl/rules.mk
+
+# ------------------------------------------------------------------------------
+# Main job
+# ------------------------------------------------------------------------------
+# One calibrated gain run at the typical corner, printing the code and gain.
+
+sim: all
+	$(SIGNOFF) sim signoff/mixer.toml gain --corner tt
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+test: all test-own signoff
+
+test-own: test-logic-rtl test-logic-gates test-logic-cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run -j $(JOBS) $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,26 @@
+power: active supply power with LO and RF running
+* ==============================================================================
+* power.sp : active supply power with LO and RF running
+* ==============================================================================
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuit/blocks.sp
+.include sources.sp
+.include rf_port.sp
+.include code_pins.sp
+
+* device under test
+Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
++ code4 code3 code2 code1 code0 cal_en clk cmp mixer
+
+* supply current over two IF periods
+* IBIAS flows from vdd through the DAC diode, so it is inside idd.
+.meas tran idd       avg i(vdd) from=40n to=60n
+.meas tran active_mw param='-1000*vdd*idd'
+
+.tran 5p 60n 0 5p
+
+.control
+set num_threads=1
+.endc
+.end

@@ -1,0 +1,28 @@
+wake: enable to gain with the stored code
+* ==============================================================================
+* wake.sp : enable to gain with the stored code
+* ==============================================================================
+* en and IBIAS are low for 300 ns with LO and RF running, then rise.
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuit/blocks.sp
+.include sources.sp
+.include rf_port.sp
+.include code_pins.sp
+
+.param en_start=0
+.param t_en=300n
+
+* device under test
+Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
++ code4 code3 code2 code1 code0 cal_en clk cmp mixer
+
+.control
+set num_threads=1
+tran 5p 700n 0 5p
+linearize v(if_p) v(if_n)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(if_p) v(if_n)
+.endc
+.end

@@ -1,0 +1,136 @@
+* ==============================================================================
+* strongarm.sp : clock-gated StrongARM comparator with SR latch
+* ==============================================================================
+
+.subckt strongarm vdd vss inp inn clk cal_en en cmp
+
+* ------------------------------------------------------------------------------
+* Clock gate and phases
+* ------------------------------------------------------------------------------
+* fire = !clk & cal_en & en, delayed by four stages. clk enters a NOR gate
+* and no inverter, so a clock that keeps running in power-down moves no
+* internal charge. Every pfet that is off in power-down has l of 0.25 or
+* more, because l = 0.15 pfets leak about 50 nA/um at ff and 85 C.
+
+XMG1  enable_b cal_en   vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static input, minimum
+XMG2  enable_b en       vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static input, minimum
+XMG3  enable_b cal_en   stack    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static input, minimum
+XMG4  stack    en       vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static input, minimum
+
+XMG5  nor_mid  enable_b vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ series pair, drives one inverter
+XMG6  clk_int  clk      nor_mid  vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ clk next to the output, see above
+XMG7  clk_int  clk      vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XMG8  clk_int  enable_b vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+
+* The StrongARM fires two stages after the input switches open and stops two
+* stages before they close again, so its gate charge never reaches the inputs.
+
+XMD1  phase1   clk_int  vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fan-out 2
+XMD2  phase1   clk_int  vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ fan-out 2
+XMD3  phase2   phase1   vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fan-out 2
+XMD4  phase2   phase1   vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ fan-out 2
+XMD5  phase3   phase2   vdd      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.25 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ drives the fire buffer
+XMD6  phase3   phase2   vss      vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ drives the fire buffer
+XMD7  fire     phase3   vdd      vdd sky130_fd_pr__pfet_01v8 w=4    l=0.25 nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ tail and four reset gates, 20 fF
+XMD8  fire     phase3   vss      vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ tail and four reset gates, 20 fF
+
+* hold = clk_int | fire
+XMH1  hold_mid clk_int  vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow, closes the switches after the tail precharge
+XMH2  hold_b   fire     hold_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow, closes the switches after the tail precharge
+XMH3  hold_b   clk_int  vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XMH4  hold_b   fire     vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XMH5  hold     hold_b   vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two switch gates
+XMH6  hold     hold_b   vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ two switch gates
+
+* ------------------------------------------------------------------------------
+* Input sampling
+* ------------------------------------------------------------------------------
+* The inputs are sampled onto held_p and held_n while hold is low. A plain
+* StrongARM on these inputs pulls about 60 fC into each gate at every firing,
+* which the 17 kohm tap cannot return within a period.
+
+XMS1  held_p   hold     inp      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.5 fC channel, 3 ns settling
+XMS2  held_n   hold     inn      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.5 fC channel, 3 ns settling
+XCS1  held_p   vss      sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, gate droop under 0.3 V
+XCS2  held_n   vss      sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, gate droop under 0.3 V
+
+* ------------------------------------------------------------------------------
+* StrongARM
+* ------------------------------------------------------------------------------
+* lat_p falls when inp is above inn.
+
+XM1   drain_p  held_p   tail     vss sky130_fd_pr__nfet_01v8 w=8    l=1    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 8 um2 for 3-sigma offset near 5 mV
+XM2   drain_n  held_n   tail     vss sky130_fd_pr__nfet_01v8 w=8    l=1    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 8 um2 for 3-sigma offset near 5 mV
+XM3   lat_p    lat_n    drain_p  vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 1 um2, offset divided by the input gain
+XM4   lat_n    lat_p    drain_n  vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 1 um2, offset divided by the input gain
+XM5   lat_p    lat_n    vdd      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 1 um2, enters late in regeneration
+XM6   lat_n    lat_p    vdd      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 1 um2, enters late in regeneration
+XM7   tail     fire     vss      vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ decision in about 1 ns at ss
+XM8   lat_p    fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ reset in under 2 ns
+XM9   lat_n    fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ reset in under 2 ns
+XM10  drain_p  fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ reset in under 2 ns
+XM11  drain_n  fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ reset in under 2 ns
+XM20  tail     fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ clears the pair's channel charge at reset
+
+* ------------------------------------------------------------------------------
+* SR latch
+* ------------------------------------------------------------------------------
+* Each side is buffered by two inverters. A NAND input on lat_p or lat_n
+* loads it by an amount that depends on the stored state, which gave over
+* 10 mV of hysteresis.
+
+XMB1  set_b    lat_p    vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum load on lat_p
+XMB2  set_b    lat_p    vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum load on lat_p
+XMB3  set_n    set_b    vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fan-out 2
+XMB4  set_n    set_b    vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ fan-out 2
+XMB5  reset_b  lat_n    vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as the set side
+XMB6  reset_b  lat_n    vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as the set side
+XMB7  reset_n  reset_b  vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as the set side
+XMB8  reset_n  reset_b  vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as the set side
+
+XM12  cmp      set_n    vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ drives 10 fF in under 1 ns
+XM13  cmp      cmp_b    vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ drives 10 fF in under 1 ns
+XM14  cmp      set_n    sr_p     vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ series pair
+XM15  sr_p     cmp_b    vss      vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ series pair
+XM16  cmp_b    reset_n  vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ same as the cmp side
+XM17  cmp_b    cmp      vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ same as the cmp side
+XM18  cmp_b    reset_n  sr_n     vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ same as the cmp side
+XM19  sr_n     cmp      vss      vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ same as the cmp side
+
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+
+Cw_inp      inp      vss 3f
+Cw_inn      inn      vss 3f
+Cw_clk      clk      vss 3f
+Cw_cal_en   cal_en   vss 2f
+Cw_en       en       vss 2f
+Cw_enable_b enable_b vss 1f
+Cw_stack    stack    vss 0.5f
+Cw_nor_mid  nor_mid  vss 0.5f
+Cw_clk_int  clk_int  vss 2f
+Cw_phase1   phase1   vss 1f
+Cw_phase2   phase2   vss 1f
+Cw_phase3   phase3   vss 1f
+Cw_fire     fire     vss 5f
+Cw_hold_mid hold_mid vss 0.5f
+Cw_hold_b   hold_b   vss 1f
+Cw_hold     hold     vss 3f
+Cw_held_p   held_p   vss 2f
+Cw_held_n   held_n   vss 2f
+Cw_tail     tail     vss 2f
+Cw_drain_p  drain_p  vss 2f
+Cw_drain_n  drain_n  vss 2f
+Cw_lat_p    lat_p    vss 2f
+Cw_lat_n    lat_n    vss 2f
+Cw_set_b    set_b    vss 1f
+Cw_set_n    set_n    vss 1f
+Cw_reset_b  reset_b  vss 1f
+Cw_reset_n  reset_n  vss 1f
+Cw_sr_p     sr_p     vss 0.5f
+Cw_sr_n     sr_n     vss 0.5f
+Cw_cmp_b    cmp_b    vss 1f
+Cw_cmp      cmp      vss 3f
+
+.ends strongarm

@@ -1,0 +1,32 @@
+/* garbled.v : a netlist cut off in an instance */
+module small(clk, rst_n, data, q);
+  input clk;
+  wire clk;
+  input rst_n;
+  wire rst_n;
+  input [1:0] data;
+  wire [1:0] data;
+  output [1:0] q;
+  wire [1:0] q;
+  wire \state[0] ;
+  wire _000_;
+  wire low;
+  testcell_inv _001_ (
+    .A(data[1]),
+    .Y(_000_)
+  );
+  testcell_dff \flop[0] (
+    .CLK(clk),
+    .D(_000_),
+    .RESET_B(rst_n),
+    .Q(\state[0] )
+  );
+  testcell_dff flop_1 (
+    .CLK(clk),
+    .D(1'b1),
+    .RESET_B(rst_n),
+    .Q(q[1]),
+    .Q_N()
+  );
+  testcell_inv _002_ (
+    .A(\s
