@@ -34,12 +34,15 @@ def environment(name):
 # Deck assembly
 # ------------------------------------------------------------------------------
 
-def assemble(deck, params):
-    """The deck's body on this run's models and cells, with params set last."""
+def assemble(deck, params, conditions=None):
+    """The deck's body on this run's models and cells, with params set last.
+    conditions (temp, vdd) replace the corner's own, for drift runs."""
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     lines = deck.read_text().split("\n")
     body = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
+    if conditions:
+        body += [f".temp {conditions[0]}", f".param vdd={conditions[1]}"]
     for line in lines[1:]:
         words = line.split()
         if words and words[0].lower() == ".lib":
@@ -58,10 +61,10 @@ def assemble(deck, params):
     return "\n".join(body) + "\n"
 
 
-def simulate(deck, params, folder):
+def simulate(deck, params, folder, conditions=None):
     """Run one deck in the folder and return its log; any ngspice error raises."""
     target = folder / deck.name
-    target.write_text(assemble(deck, params))
+    target.write_text(assemble(deck, params, conditions))
     log = target.with_suffix(".log")
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", target.name], cwd=folder, stdout=stream,
@@ -80,6 +83,27 @@ def figures(text):
 
 
 # ------------------------------------------------------------------------------
+# Drift
+# ------------------------------------------------------------------------------
+# The code is kept through power-down while temperature and supply move. A
+# slow part loses gain when hot at low supply, a fast part gains when cold at
+# high supply, so each is calibrated at the opposite end of both ranges.
+
+DRIFT = {
+    "ss": ((-40, 1.98), (85, 1.62)),
+    "tt": ((-40, 1.98), (85, 1.62)),
+    "ff": ((85, 1.62), (-40, 1.98)),
+}
+
+
+def drift_conditions():
+    process = environment("SIGNOFF_PROCESS")
+    if process not in DRIFT:
+        raise BenchError(f"no drift direction is set for process {process}")
+    return DRIFT[process]
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
@@ -90,6 +114,8 @@ def main():
     parser.add_argument("--post", default="", help="command run in the folder after the measuring deck")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE for the measuring deck")
     parser.add_argument("--figures", default="", help="comma-separated measures of the measuring deck to print")
+    parser.add_argument("--drift", action="store_true",
+                        help="calibrate at one end of temperature and supply, measure at the other")
     arguments = parser.parse_args()
     folder = Path(environment("SIGNOFF_DIR"))
 
@@ -100,7 +126,8 @@ def main():
     link.unlink(missing_ok=True)
     link.symlink_to(built)
 
-    found = figures(simulate(arguments.calibration.resolve(), {}, folder))
+    calibrate_at, measure_at = drift_conditions() if arguments.drift else (None, None)
+    found = figures(simulate(arguments.calibration.resolve(), {}, folder, calibrate_at))
     for name in ("code", "cycles"):
         if name not in found:
             raise BenchError(f"the calibration deck printed no {name}")
@@ -111,7 +138,7 @@ def main():
     print(f"cycles = {int(found['cycles'])}")
 
     params = {"code": int(code)} | dict(item.split("=", 1) for item in arguments.param)
-    measured = figures(simulate(arguments.deck.resolve(), params, folder))
+    measured = figures(simulate(arguments.deck.resolve(), params, folder, measure_at))
     for name in filter(None, arguments.figures.split(",")):
         if name not in measured:
             raise BenchError(f"the measuring deck printed no {name}")

@@ -8,9 +8,14 @@
 
 .param vdd    = 1.8
 .param period = 50n
-.param fire0  = 25.25n
 .param span   = 5m
 .param common = 0.2
+.csparam period = {period}
+.csparam fire0  = {period / 2 + 0.25n}
+
+* The held gates float while the latch fires, and the default reltol loses
+* enough of their charge to flip decisions within 5 mV.
+.option reltol=1e-4
 
 * ------------------------------------------------------------------------------
 * Supplies and controls
@@ -20,7 +25,11 @@
 Vdut    vdd_dut   0 {vdd}
 Vbench  vdd_bench 0 {vdd}
 
-Vclk    clk_src   0 pulse({vdd} 0 25n 0.5n 0.5n 24.5n {period})
+* The clock runs through power-down, then stops low at 4590 ns so that the
+* last window reads leakage alone. A running clock pumps about 1 nA from clk
+* into vdd through gate overlap, which would read as a negative current.
+Vclk    clk_wave  0 pulse({vdd} 0 {period/2} 0.5n 0.5n {period/2-0.5n} {period})
+Bclk    clk_src   0 v = v(clk_wave) * (time < 4590n ? 1 : 0)
 Rclk    clk_src   clk 50
 Vcal    cal_src   0 {vdd}
 Rcal    cal_src   cal_en 50
@@ -88,16 +97,13 @@ meas tran t_up_a   when v(cmp_a)=$&half rise=1 from=2200n to=4250n
 meas tran t_down_s when v(cmp_s)=$&half fall=1 from=200n  to=2250n
 meas tran t_up_s   when v(cmp_s)=$&half rise=1 from=2200n to=4250n
 meas tran hold_min min v(cmp_a) from=4215n to=4800n
-meas tran idd_pd   avg i(vdut)  from=4600n to=4800n
+meas tran idd_pd   avg i(vdut)  from=4650n to=4800n
 
 let kick = v(inn_a) - v(inn_src)
 meas tran kick_high max kick from=20n to=200n
 meas tran kick_low  min kick from=20n to=200n
 
 let diff = v(inp_src) - v(inn_src)
-let period = 50n
-let fire0  = 25.25n
-
 let f_down_a = fire0 + period * floor((t_down_a - fire0) / period)
 let f_up_a   = fire0 + period * floor((t_up_a   - fire0) / period)
 let f_down_s = fire0 + period * floor((t_down_s - fire0) / period)

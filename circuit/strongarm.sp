@@ -61,15 +61,15 @@ XCS2  held_n   vss      sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, gate 
 
 XM1   drain_p  held_p   tail     vss sky130_fd_pr__nfet_01v8 w=8    l=1    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 8 um2 for 3-sigma offset near 5 mV
 XM2   drain_n  held_n   tail     vss sky130_fd_pr__nfet_01v8 w=8    l=1    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 8 um2 for 3-sigma offset near 5 mV
-XM3   lat_p    lat_n    drain_p  vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 1 um2, offset divided by the input gain
-XM4   lat_n    lat_p    drain_n  vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 1 um2, offset divided by the input gain
+XM3   lat_p    lat_n    drain_p  vss sky130_fd_pr__nfet_01v8 w=4    l=0.5  nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 2 um2, offset referred at about 0.3
+XM4   lat_n    lat_p    drain_n  vss sky130_fd_pr__nfet_01v8 w=4    l=0.5  nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 2 um2, offset referred at about 0.3
 XM5   lat_p    lat_n    vdd      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 1 um2, enters late in regeneration
 XM6   lat_n    lat_p    vdd      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 1 um2, enters late in regeneration
-XM7   tail     fire     vss      vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ decision in about 1 ns at ss
-XM8   lat_p    fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ reset in under 2 ns
-XM9   lat_n    fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ reset in under 2 ns
-XM10  drain_p  fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ reset in under 2 ns
-XM11  drain_n  fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ reset in under 2 ns
+XM7   tail     fire     vss      vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ weak, so the pair gains before the latch takes over
+XM8   lat_p    fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, resets 10 fF in under 1 ns
+XM9   lat_n    fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, resets 10 fF in under 1 ns
+XM10  drain_p  fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, resets 10 fF in under 1 ns
+XM11  drain_n  fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, resets 10 fF in under 1 ns
 XM20  tail     fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ clears the pair's channel charge at reset
 
 * ------------------------------------------------------------------------------

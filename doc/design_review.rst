@@ -1,0 +1,124 @@
+.. ==============================================================================
+.. design_review.rst : review findings and the runs that cover them
+.. ==============================================================================
+
+=============
+Design review
+=============
+
+1 Findings on the plan
+======================
+
+The plan was reviewed before design work by reviewers who had no part in it
+and read only the requirements and the plan. They worked concrete cases by
+hand calculation and ran no simulation. The plan was fixed for each accepted
+finding, and no requirement was eased. The table below gives each finding
+with the test or run of this project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ff_hot with en low and clk running, about 20 flops clocked at
+       20 MHz draw 11 uA, so the IP exceeds 10 uA. A co-simulated
+       controller draws no supply current and hides it.
+     - serious
+     - The controller clock is gated by sky130_fd_sc_hd__dlclkp and runs only
+       during a calibration. Only the cal_start edge flop sees the free clock.
+     - powerdown bench at ff_hot, clk running, the synthesized controller as
+       kit transistor cells on the IP supply
+   * - 2
+     - With gm/Id of 11 at tt and a 50 ohm LO termination the gain leaves the
+       3 to 9 dB window at ss_cold and ff_hot.
+     - serious
+     - M1 at gm/Id near 9, LO unterminated, comparator offset under 8 mV at
+       3 sigma, replica matched with the LO running.
+     - gain bench (conversion_gain) at every corner
+   * - 3
+     - At ss_cold a 40 ns R_b C_c, the IBIAS slew of the DAC gate line and a
+       27 kohm lo_bias node push the wake past 200 ns.
+     - serious
+     - R_b = 3 kohm with C_c = 2 pF, lo_bias at 100 uA with a Thevenin under
+       5 kohm, the DAC gate line near 0.3 pF.
+     - wake bench (wake_time) at every corner
+   * - 4
+     - A compression bench that repeats the calibration for each of 31 RF
+       levels takes 30 to 110 minutes a corner.
+     - serious
+     - Calibrated benches calibrate once and measure at the stored code.
+       Compression steps the RF power inside one transient.
+     - the CI duration and the longest bench time in the README
+   * - 5
+     - StrongARM kickback into an undecoupled 800 ohm replica node shifts the
+       trip point by about 58 mV, so the trim settles below 160 mV.
+     - serious
+     - The same 2 pF MIM decouples both comparator inputs.
+     - strongarm_trip bench, and cal_drop under mismatch at every corner
+   * - 6
+     - The plan let an abort keep the code and also reset it to 16, which
+       cannot both hold.
+     - minor
+     - rst_n is the power-on reset. Only en falling aborts a run, and it keeps
+       the stored code.
+     - controller testbench cases for reset, abort and ignored starts
+   * - 7
+     - gm and rDS taken at the DC tail and a tanh steering law miss the tail
+       ride and most of the switching loss, which spends the 0.5 dB
+       agreement limit.
+     - minor
+     - gm and rDS at the tail's average voltage with the LO running, and the
+       commutation function from a transient of the pair.
+     - model_agreement, pending until the real-number model is written
+
+2 Second review
+===============
+
+A second reading of the plan and the requirements gave the cases below. The
+design had moved on by then, and each case was checked against it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - Gain and isolation are judged on the schematic. A drawn LO wire with
+       100 fF to the RF input would take isolation to 26 dB while the
+       schematic still reports far above 30 dB.
+     - serious
+     - The gain and isolation benches must load the extracted core once it
+       is drawn, and fail when its netlist is missing.
+     - not built yet, listed as extracted_gain_isolation
+   * - 9
+     - The code is kept through power-down while temperature and supply
+       drift. A part calibrated cold at high supply and woken hot at low
+       supply loses I Rc and gain.
+     - serious
+     - The drift bench calibrates at one end of both ranges and measures at
+       the other, at the slow and fast corners.
+     - drift bench (kept_code_gain) at ss_hot and ff_cold
+   * - 10
+     - Calibration trims the replica current, not the current of M1. The
+       threshold mismatch between M1 and M1r moves the calibrated gain, and
+       no gain row has mismatch samples.
+     - serious
+     - Calibrated gain is run with mismatch samples at ff_cold and ss_hot.
+     - gain_mismatch, ten samples at ff_cold and ss_hot
+   * - 11
+     - cal_done stays high or falls ambiguously on a second calibration, and
+       a held cal_start starts another run.
+     - minor
+     - cal_done falls when a run starts, rises at commit and returns to its
+       old value on an abort. cal_start acts on its rising edge only.
+     - controller testbench cases for a repeated run, an abort and a held
+       cal_start
