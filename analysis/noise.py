@@ -14,6 +14,9 @@ source EMF to the differential IF output, taken from a transient:
 It treats the noise as white and time-averaged. Noise folded from the LO
 harmonics and the noise of the switching transitions are not captured, so
 the figure is an estimate and must be reported as one.
+
+The generators ahead of the switches are weighted as they act at RF, as
+state_density explains.
 """
 
 import math
@@ -52,8 +55,45 @@ def nf_ssb_db(states, gain, source_resistance=50.0, temperature=290.0):
     return 10 * math.log10(average / source)
 
 
-def density_at(waveform, column, frequency, units):
-    """Noise PSD (V^2/Hz) of a .noise table at one frequency, log-log interpolated."""
+def device_totals(waveform):
+    """Columns that are one noise generator's total, not a part of another's
+    (ngspice lists .id, .1overf, _thermal and the like under each device)."""
+    names = [name for name in waveform.names[1:] if name.startswith("onoise") and name != "onoise_spectrum"]
+    return [name for name in names
+            if not any(name != other and name.startswith((other + ".", other + "_")) for other in names)]
+
+
+def group_density(waveform, frequency, units, prefixes):
+    """Summed PSD of the generators whose names start with one of the prefixes."""
+    members = [name for name in device_totals(waveform) if name.startswith(tuple(prefixes))]
+    if not members:
+        raise AnalysisError(f"{waveform.path}: no noise generator starts with {' or '.join(prefixes)}")
+    return sum(density_at(waveform, name, frequency, units, allow_zero=True) for name in members)
+
+
+def state_density(at_if, at_rf, if_frequency, rf_frequency, units, before, reference):
+    """Output PSD at IF of one frozen state, with the generators ahead of the
+    switches (before) weighted as they act at RF.
+
+    At IF the gate network sees the RF port through the coupling capacitor,
+    which a real mixer never does, since what reaches the IF there comes from
+    the RF and image bands. So those generators are taken out of the IF run and
+    put back as a multiple of the reference (the channel noise of the RF
+    device), the multiple being their sum over the reference in a run at RF
+    whose output is the switch tail.
+    """
+    total = density_at(at_if, "onoise_spectrum", if_frequency, units)
+    ahead = group_density(at_if, if_frequency, units, before)
+    reference_if = density_at(at_if, reference, if_frequency, units)
+    ratio = group_density(at_rf, rf_frequency, units, before) / density_at(at_rf, reference, rf_frequency, units)
+    if not ahead < total:
+        raise AnalysisError(f"{at_if.path}: the generators ahead of the switches exceed the total")
+    return total - ahead + reference_if * ratio
+
+
+def density_at(waveform, column, frequency, units, allow_zero=False):
+    """Noise PSD (V^2/Hz) of a .noise table at one frequency, log-log interpolated.
+    A generator that is silent throughout gives 0 where allow_zero is set."""
     if waveform.names[0] != "frequency":
         raise AnalysisError(f"{waveform.path}: not a .noise table (first column {waveform.names[0]})")
     if units not in UNITS:
@@ -61,6 +101,8 @@ def density_at(waveform, column, frequency, units):
 
     frequencies = waveform.scale
     values = waveform.column(column)
+    if allow_zero and np.all(values == 0):
+        return 0.0
     if not frequencies[0] <= frequency <= frequencies[-1]:
         raise AnalysisError(
             f"{frequency:.6g} Hz is outside {waveform.path} "
@@ -81,25 +123,42 @@ def build_parser():
     parser = ArgumentParser(
         prog="python3 -m analysis.noise",
         description="Print an SSB noise figure estimate (dB) from frozen-state .noise results.")
-    parser.add_argument("--state", nargs=2, action="append", required=True, metavar=("WEIGHT", "PSD_OR_FILE"),
+    parser.add_argument("--state", nargs=2, action="append", default=[], metavar=("WEIGHT", "PSD_OR_FILE"),
                         help="time fraction of a state and its output PSD in V^2/Hz, or its .noise table")
+    parser.add_argument("--split-state", nargs=3, action="append", default=[], metavar=("WEIGHT", "IF_FILE", "RF_FILE"),
+                        help="time fraction of a state, its .noise table at IF and its table at RF")
     parser.add_argument("--gain", type=positive, required=True, help="conversion gain, source EMF to IF (V/V)")
     parser.add_argument("--rs", type=positive, default=50.0, help="source resistance (ohm)")
     parser.add_argument("--temp", type=positive, default=290.0, help="source temperature (K)")
     parser.add_argument("--freq", type=positive, help="IF frequency read from a table (Hz)")
     parser.add_argument("--column", default="onoise_spectrum", help="noise column of a table")
     parser.add_argument("--units", choices=sorted(UNITS), help="units of the table's noise column")
+    parser.add_argument("--before", action="append", default=[], metavar="PREFIX",
+                        help="generators ahead of the switches, by name prefix, for --split-state")
+    parser.add_argument("--reference", help="channel noise column of the RF device, for --split-state")
+    parser.add_argument("--rf-freq", type=positive, help="RF frequency of the tables at RF (Hz)")
     parser.add_argument("--name", default="nf_ssb_db")
     return parser
 
 
+def weight_of(text):
+    try:
+        return float(text)
+    except ValueError:
+        raise AnalysisError(f"state weight {text!r} is not a number") from None
+
+
 def measure(arguments):
-    states = []
+    if not arguments.state and not arguments.split_state:
+        raise AnalysisError("give at least one --state or --split-state")
+    if arguments.split_state and None in (arguments.freq, arguments.units, arguments.rf_freq, arguments.reference) \
+            or arguments.split_state and not arguments.before:
+        raise AnalysisError("--split-state needs --freq, --rf-freq, --units, --reference and --before")
+    states = [(weight_of(weight), state_density(read(at_if), read(at_rf), arguments.freq, arguments.rf_freq,
+                                                 arguments.units, arguments.before, arguments.reference))
+              for weight, at_if, at_rf in arguments.split_state]
     for weight_text, source in arguments.state:
-        try:
-            weight = float(weight_text)
-        except ValueError:
-            raise AnalysisError(f"state weight {weight_text!r} is not a number") from None
+        weight = weight_of(weight_text)
         try:
             density = float(source)
         except ValueError:

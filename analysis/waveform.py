@@ -132,6 +132,10 @@ def read(path):
         raise AnalysisError(
             f"{path}: first column is {names[0]!r}, not time or frequency "
             "(write with wr_vecnames and wr_singlescale)")
+    # `wrdata all` repeats the scale as the second column
+    repeats_scale = len(names) > 1 and names[1] == names[0]
+    if repeats_scale:
+        names = [names[0], *names[2:]]
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise AnalysisError(
@@ -141,6 +145,11 @@ def read(path):
     rows = numbered[1:]
     if len(rows) < 2:
         raise AnalysisError(f"{path}: fewer than 2 data rows")
+    if repeats_scale:
+        for number, fields in rows:
+            if len(fields) > 1 and fields[1] != fields[0]:
+                raise AnalysisError(f"{path}:{number}: the repeated {names[0]} column differs from the first")
+        rows = [(number, [fields[0], *fields[2:]]) for number, fields in rows]
     for number, fields in rows:
         if len(fields) != len(names):
             raise AnalysisError(

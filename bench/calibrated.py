@@ -82,6 +82,16 @@ def figures(text):
             for match in re.finditer(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", text)}
 
 
+def link_controller(folder):
+    """ngspice lowers the case of the controller's path, so it is linked here."""
+    link = folder / "calibration_cosim.vvp"
+    built = ROOT / "build" / "cosim" / "calibration_cosim.vvp"
+    if not built.is_file():
+        raise BenchError(f"{built} is missing; run make first")
+    link.unlink(missing_ok=True)
+    link.symlink_to(built)
+
+
 # ------------------------------------------------------------------------------
 # Drift
 # ------------------------------------------------------------------------------
@@ -119,12 +129,7 @@ def main():
     arguments = parser.parse_args()
     folder = Path(environment("SIGNOFF_DIR"))
 
-    link = folder / "calibration_cosim.vvp"
-    built = ROOT / "build" / "cosim" / "calibration_cosim.vvp"
-    if not built.is_file():
-        raise BenchError(f"{built} is missing; run make first")
-    link.unlink(missing_ok=True)
-    link.symlink_to(built)
+    link_controller(folder)
 
     calibrate_at, measure_at = drift_conditions() if arguments.drift else (None, None)
     found = figures(simulate(arguments.calibration.resolve(), {}, folder, calibrate_at))

@@ -16,9 +16,9 @@ Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
 .control
 set num_threads=1
 tran 5p 80n 0 5p
-linearize v(if_p) v(if_n) v(xdut.xcore.xgm.gate)
+linearize v(if_p) v(if_n) v(xdut.xcore.xgm.gate) v(xdut.xcore.xsw.gate_p) v(xdut.xcore.xsw.gate_n)
 set wr_singlescale
 set wr_vecnames
-wrdata pins.txt v(if_p) v(if_n) v(xdut.xcore.xgm.gate)
+wrdata pins.txt v(if_p) v(if_n) v(xdut.xcore.xgm.gate) v(xdut.xcore.xsw.gate_p) v(xdut.xcore.xsw.gate_n)
 .endc
 .end

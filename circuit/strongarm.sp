@@ -25,10 +25,10 @@ XMG8  clk_int  enable_b vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 
 * The StrongARM fires two stages after the input switches open and stops two
 * stages before they close again, so its gate charge never reaches the inputs.
 
-XMD1  phase1   clk_int  vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fan-out 2
-XMD2  phase1   clk_int  vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ fan-out 2
-XMD3  phase2   phase1   vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fan-out 2
-XMD4  phase2   phase1   vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ fan-out 2
+XMD1  phase1   clk_int  vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ long, delays fire past the switch opening
+XMD2  phase1   clk_int  vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, delays fire past the switch opening
+XMD3  phase2   phase1   vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ long, delays fire past the switch opening
+XMD4  phase2   phase1   vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, delays fire past the switch opening
 XMD5  phase3   phase2   vdd      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.25 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ drives the fire buffer
 XMD6  phase3   phase2   vss      vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ drives the fire buffer
 XMD7  fire     phase3   vdd      vdd sky130_fd_pr__pfet_01v8 w=4    l=0.25 nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ tail and four reset gates, 20 fF
@@ -59,8 +59,8 @@ XCS2  held_n   vss      sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, gate 
 * ------------------------------------------------------------------------------
 * lat_p falls when inp is above inn.
 
-XM1   drain_p  held_p   tail     vss sky130_fd_pr__nfet_01v8 w=8    l=1    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 8 um2 for 3-sigma offset near 5 mV
-XM2   drain_n  held_n   tail     vss sky130_fd_pr__nfet_01v8 w=8    l=1    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 8 um2 for 3-sigma offset near 5 mV
+XM1   drain_p  held_p   tail     vss sky130_fd_pr__nfet_01v8 w=16   l=1    nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ 16 um2, pair offset 1.2 mV sigma
+XM2   drain_n  held_n   tail     vss sky130_fd_pr__nfet_01v8 w=16   l=1    nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ 16 um2, pair offset 1.2 mV sigma
 XM3   lat_p    lat_n    drain_p  vss sky130_fd_pr__nfet_01v8 w=4    l=0.5  nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 2 um2, offset referred at about 0.3
 XM4   lat_n    lat_p    drain_n  vss sky130_fd_pr__nfet_01v8 w=4    l=0.5  nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 2 um2, offset referred at about 0.3
 XM5   lat_p    lat_n    vdd      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 1 um2, enters late in regeneration

@@ -116,3 +116,63 @@ def test_transient_is_not_a_noise_table(capsys):
                            "--state", 1, CASES / "tran_tone.txt")
     assert status == 1
     assert "not a .noise table" in err
+
+
+# ------------------------------------------------------------------------------
+# Generators ahead of the switches, weighted at RF
+# ------------------------------------------------------------------------------
+
+M1_CHANNEL = "onoise.m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8.id"
+BEFORE     = ["onoise.m.xdut.xcore.xgm.", "onoise_r.xdut.xcore.xgm.", "onoise_rrf"]
+
+
+def split_tables():
+    return read(CASES / "noise_split_if.txt"), read(CASES / "noise_split_rf.txt")
+
+
+def test_repeated_scale_column_is_dropped():
+    at_if, _ = split_tables()
+    assert at_if.names[:2] == ["frequency", "onoise_spectrum"]
+
+
+def test_device_totals_leave_out_their_parts():
+    at_if, _ = split_tables()
+    totals = noise.device_totals(at_if)
+    assert "onoise.m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8" in totals
+    assert M1_CHANNEL not in totals
+    assert "onoise_r.xdut.xcore.xgm.xrb.rbody_thermal" not in totals
+
+
+def test_state_density_of_a_known_case():
+    # In 1e-18 V^2/Hz: total 30, ahead 9 + 4 + 1 = 14, M1 channel 4 at IF,
+    # ahead over M1 channel at RF 1.26, so 30 - 14 + 4 * 1.26 = 21.04.
+    at_if, at_rf = split_tables()
+    density = noise.state_density(at_if, at_rf, 1e8, 1.9e9, "V/rtHz", BEFORE, M1_CHANNEL)
+    assert density == pytest.approx(21.04e-18, rel=1e-6)
+
+
+def test_state_density_fails_on_an_unknown_prefix():
+    at_if, at_rf = split_tables()
+    with pytest.raises(AnalysisError):
+        noise.state_density(at_if, at_rf, 1e8, 1.9e9, "V/rtHz", ["onoise.m.xdut.xnone."], M1_CHANNEL)
+
+
+def test_state_density_fails_on_a_missing_reference():
+    at_if, at_rf = split_tables()
+    with pytest.raises(AnalysisError):
+        noise.state_density(at_if, at_rf, 1e8, 1.9e9, "V/rtHz", BEFORE, "onoise.m.xdut.xnone.id")
+
+
+def test_split_state_command(capsys):
+    gain = math.sqrt(21.04e-18 / (4 * BOLTZMANN * 290 * 50))
+    status, out, _ = run(capsys, "--split-state", "1", CASES / "noise_split_if.txt", CASES / "noise_split_rf.txt",
+                         "--freq", "1e8", "--rf-freq", "1.9e9", "--units", "V/rtHz", "--gain", gain,
+                         "--reference", M1_CHANNEL, *[word for prefix in BEFORE for word in ("--before", prefix)])
+    assert status == 0
+    assert float(out.split()[2]) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_split_state_command_needs_its_settings(capsys):
+    status, _, err = run(capsys, "--split-state", "1", CASES / "noise_split_if.txt", CASES / "noise_split_rf.txt",
+                         "--freq", "1e8", "--units", "V/rtHz", "--gain", "1")
+    assert status == 1 and err.startswith("error:")

@@ -70,6 +70,7 @@ def test_expressions(expression, terms):
     ("garbled_value.txt",  ":7: '1.4x0000e+00' is not a number"),
     ("nonuniform.txt",     "time step is not uniform"),
     ("no_singlescale.txt", "appears twice"),
+    ("repeated_scale_differs.txt", "differs from the first"),
 ])
 def test_refused_files(case, message):
     with pytest.raises(AnalysisError, match=message.replace("(", r"\(").replace("+", r"\+")):
