@@ -28,6 +28,7 @@ sim: all
 test: all test-own signoff
 
 test-own: test-logic-rtl test-logic-gates test-logic-cosim
+	@$(PYTHON) -c 'import pytest' 2> /dev/null || $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

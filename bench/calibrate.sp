@@ -15,6 +15,10 @@ calibrate: one calibration with the controller co-simulated
 .param t_start=120n
 .param t_stop=1.6u
 
+* The comparator's sampled inputs float while it fires, and the default
+* reltol loses enough of their charge to flip decisions within 5 mV.
+.option reltol=1e-4
+
 * device under test
 Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
 + code4 code3 code2 code1 code0 cal_en clk cmp mixer

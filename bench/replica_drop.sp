@@ -15,6 +15,10 @@ replica_drop: replica load drop at the code on pins
 .param rf_on=0
 .param cal_en_level=1
 
+* The comparator's sampled inputs float while it fires, and the default
+* reltol loses enough of their charge to flip decisions within 5 mV.
+.option reltol=1e-4
+
 * device under test
 Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
 + code4 code3 code2 code1 code0 cal_en clk cmp mixer

@@ -25,9 +25,9 @@
 Vdut    vdd_dut   0 {vdd}
 Vbench  vdd_bench 0 {vdd}
 
-* The clock runs through power-down, then stops low at 4590 ns so that the
-* last window reads leakage alone. A running clock pumps about 1 nA from clk
-* into vdd through gate overlap, which would read as a negative current.
+* The clock runs on through power-down and stops low at 4590 ns, so that the
+* last window reads leakage alone. A running clock pushes about 1 nA from clk
+* into vdd, which would read as a negative supply current.
 Vclk    clk_wave  0 pulse({vdd} 0 {period/2} 0.5n 0.5n {period/2-0.5n} {period})
 Bclk    clk_src   0 v = v(clk_wave) * (time < 4590n ? 1 : 0)
 Rclk    clk_src   clk 50
@@ -145,18 +145,18 @@ meas tran d_up_k1   find diff at=$&f_up_k
 let f0 = f_up_k - period
 meas tran d_up_k0   find diff at=$&f0
 
-let trip_down_mv = 500 * (d_down_a0 + d_down_a1)
-let trip_up_mv   = 500 * (d_up_a0 + d_up_a1)
-let trip_mv      = (trip_down_mv + trip_up_mv) / 2
-let trip_sym_mv  = 250 * (d_down_s0 + d_down_s1 + d_up_s0 + d_up_s1)
-let trip_shift_mv = trip_mv - trip_sym_mv
+let trip_down_mv   = 500 * (d_down_a0 + d_down_a1)
+let trip_up_mv     = 500 * (d_up_a0 + d_up_a1)
+let trip_mv        = (trip_down_mv + trip_up_mv) / 2
+let hysteresis_mv  = trip_up_mv - trip_down_mv
+let trip_sym_mv    = 250 * (d_down_s0 + d_down_s1 + d_up_s0 + d_up_s1)
+let trip_shift_mv  = trip_mv - trip_sym_mv
 let known_error_mv = 250 * (d_down_k0 + d_down_k1 + d_up_k0 + d_up_k1) - trip_sym_mv + 2
-let hysteresis_mv = trip_up_mv - trip_down_mv
-let kickback_mv  = 1000 * max(abs(kick_high), abs(kick_low))
-let decision_ns  = 1e9 * max(t_down_a - f_down_a, t_up_a - f_up_a)
-let first_ns     = 1e9 * (t_set - fire0)
-let hold_min_v   = hold_min
-let pd_leak_ua   = -1e6 * idd_pd
+let kickback_mv    = 1000 * max(abs(kick_high), abs(kick_low))
+let decision_ns    = 1e9 * max(t_down_a - f_down_a, t_up_a - f_up_a)
+let first_ns       = 1e9 * (t_set - fire0)
+let hold_min_v     = hold_min
+let pd_leak_ua     = -1e6 * idd_pd
 
 print trip_mv trip_up_mv trip_down_mv hysteresis_mv trip_sym_mv trip_shift_mv known_error_mv
 print kickback_mv decision_ns first_ns hold_min_v pd_leak_ua

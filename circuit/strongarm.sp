@@ -31,8 +31,8 @@ XMD3  phase2   phase1   vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  nf=1 
 XMD4  phase2   phase1   vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, delays fire past the switch opening
 XMD5  phase3   phase2   vdd      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.25 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ drives the fire buffer
 XMD6  phase3   phase2   vss      vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ drives the fire buffer
-XMD7  fire     phase3   vdd      vdd sky130_fd_pr__pfet_01v8 w=4    l=0.25 nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ tail and four reset gates, 20 fF
-XMD8  fire     phase3   vss      vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ tail and four reset gates, 20 fF
+XMD7  fire     phase3   vdd      vdd sky130_fd_pr__pfet_01v8 w=4    l=0.25 nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ tail, five reset gates and the hold NOR, 20 fF
+XMD8  fire     phase3   vss      vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ tail, five reset gates and the hold NOR, 20 fF
 
 * hold = clk_int | fire
 XMH1  hold_mid clk_int  vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow, closes the switches after the tail precharge
@@ -45,14 +45,14 @@ XMH6  hold     hold_b   vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 
 * ------------------------------------------------------------------------------
 * Input sampling
 * ------------------------------------------------------------------------------
-* The inputs are sampled onto held_p and held_n while hold is low. A plain
-* StrongARM on these inputs pulls about 60 fC into each gate at every firing,
-* which the 17 kohm tap cannot return within a period.
+* The inputs are sampled onto held_p and held_n while hold is low. Input
+* gates tied straight to the pins drew tens of fC from each pin at every
+* firing, and the 17 kohm tap cannot return that within a period.
 
-XMS1  held_p   hold     inp      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.5 fC channel, 3 ns settling
-XMS2  held_n   hold     inn      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.5 fC channel, 3 ns settling
-XCS1  held_p   vss      sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, gate droop under 0.3 V
-XCS2  held_n   vss      sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, gate droop under 0.3 V
+XMS1  held_p   hold     inp      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.5 fC channel, settles within the reset phase
+XMS2  held_n   hold     inn      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.5 fC channel, settles within the reset phase
+XCS1  held_p   vss      sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, gates droop about 0.4 V while firing
+XCS2  held_n   vss      sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, gates droop about 0.4 V while firing
 
 * ------------------------------------------------------------------------------
 * StrongARM
@@ -61,8 +61,8 @@ XCS2  held_n   vss      sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, gate 
 
 XM1   drain_p  held_p   tail     vss sky130_fd_pr__nfet_01v8 w=16   l=1    nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ 16 um2, pair offset 1.2 mV sigma
 XM2   drain_n  held_n   tail     vss sky130_fd_pr__nfet_01v8 w=16   l=1    nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ 16 um2, pair offset 1.2 mV sigma
-XM3   lat_p    lat_n    drain_p  vss sky130_fd_pr__nfet_01v8 w=4    l=0.5  nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 2 um2, offset referred at about 0.3
-XM4   lat_n    lat_p    drain_n  vss sky130_fd_pr__nfet_01v8 w=4    l=0.5  nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 2 um2, offset referred at about 0.3
+XM3   lat_p    lat_n    drain_p  vss sky130_fd_pr__nfet_01v8 w=4    l=0.5  nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 2 um2, offset referred to the input at 0.3
+XM4   lat_n    lat_p    drain_n  vss sky130_fd_pr__nfet_01v8 w=4    l=0.5  nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 2 um2, offset referred to the input at 0.3
 XM5   lat_p    lat_n    vdd      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 1 um2, enters late in regeneration
 XM6   lat_n    lat_p    vdd      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 1 um2, enters late in regeneration
 XM7   tail     fire     vss      vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ weak, so the pair gains before the latch takes over
@@ -70,7 +70,7 @@ XM8   lat_p    fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 
 XM9   lat_n    fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, resets 10 fF in under 1 ns
 XM10  drain_p  fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, resets 10 fF in under 1 ns
 XM11  drain_n  fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, resets 10 fF in under 1 ns
-XM20  tail     fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ clears the pair's channel charge at reset
+XM12  tail     fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ clears the pair's channel charge at reset
 
 * ------------------------------------------------------------------------------
 * SR latch
@@ -88,14 +88,14 @@ XMB6  reset_b  lat_n    vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 
 XMB7  reset_n  reset_b  vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as the set side
 XMB8  reset_n  reset_b  vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as the set side
 
-XM12  cmp      set_n    vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ drives 10 fF in under 1 ns
-XM13  cmp      cmp_b    vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ drives 10 fF in under 1 ns
-XM14  cmp      set_n    sr_p     vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ series pair
-XM15  sr_p     cmp_b    vss      vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ series pair
-XM16  cmp_b    reset_n  vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ same as the cmp side
-XM17  cmp_b    cmp      vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ same as the cmp side
-XM18  cmp_b    reset_n  sr_n     vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ same as the cmp side
-XM19  sr_n     cmp      vss      vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ same as the cmp side
+XM13  cmp      set_n    vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ drives 10 fF in under 1 ns
+XM14  cmp      cmp_b    vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ drives 10 fF in under 1 ns
+XM15  cmp      set_n    sr_p     vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ series pair
+XM16  sr_p     cmp_b    vss      vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ series pair
+XM17  cmp_b    reset_n  vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ same as the cmp side
+XM18  cmp_b    cmp      vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ same as the cmp side
+XM19  cmp_b    reset_n  sr_n     vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ same as the cmp side
+XM20  sr_n     cmp      vss      vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ same as the cmp side
 
 * ------------------------------------------------------------------------------
 * Wire estimates

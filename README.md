@@ -1,0 +1,107 @@
+# umamixcal
+
+umamixcal is a self-calibrating single-balanced downconversion mixer for the
+1.9 GHz burst receiver of a low-power SKY130 radio. RF at 1.9 GHz is mixed
+with an LO at 1.8 GHz to an IF of 100 MHz. A common-source transconductor M1,
+biased as the output device of a 1:20 mirror, feeds an nfet switching pair
+whose drains are loaded by res_high_po resistors Rc and MIM filters.
+
+The gain follows G = (2/pi) gm (Rc || rDS || 1/sC). Calibration holds the
+per-side load drop I Rc at 200 mV instead of holding the current, so the
+spread of the resistor drops out and only gm/Id of M1 and the switching loss
+remain. A one-eighth replica leg of M1 and one switch carries its current
+through 4 Rc, a StrongARM latch compares the replica node with a tap one
+sixth of a 1.2 V reference below VDD, and a SAR controller trims the 5-bit
+current DAC in 25 cycles of the 20 MHz clock. The code is kept in flops
+behind a clock gate, so the mixer wakes from power-down without a new
+calibration and draws under 1 uA while it sleeps.
+
+```
+                      vdd                          vdd            vdd
+                 Rc  |    |  Rc               4 Rc  |     5 units  |
+      if_p ----------+    +---------- if_n          +-- rep        +-- tap (vdd - 0.2 V)
+                     |    |                         |     |        |     |
+        lo_p --||-- M2    M3 --||-- lo_n      lo_bias-M2r |   1 unit    |
+                      \  /                          |     +--> StrongARM <--+
+                      tail                         M1r          | cmp
+                       |                            |           v
+         rf --+--||-- M1        ibias --> bias_dac --+-- mirror   calibration
+              |       | R_b                  ^                   controller
+           50 ohm    mirror                  +------- code[4:0] ----+
+```
+
+## 1 Results
+
+The figures below come from the whole sign-off run `signoff run signoff/mixer.toml`
+of 2026-12-25 on this machine (build/signoff/mixer/report.json), except where
+a row names its own `signoff sim` run. Every figure is a transistor-level
+schematic simulation with junction areas and estimated wire loads. No layout
+has been drawn, so nothing is extracted yet. The corners are tt (1.8 V,
+27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high R and C) and ff_cold
+and ff_hot (1.98 V, -40 and 85 C, low R and C).
+
+| row | limit | least | greatest | worst at | source |
+|---|---|---|---|---|---|
+| conversion_gain (calibrated) | 3 to 9 dB | 5.23 dB | 7.29 dB | ss_cold | schematic, every corner |
+| function_typical (code 16 on pins) | 3 to 9 dB | 5.97 dB | 5.97 dB | tt | schematic |
+| input_p1db | at least -15 dBm | -5.43 dBm | -2.39 dBm | ss_cold | schematic, every corner |
+| lo_rf_isolation | at least 30 dB | 125.5 dB | 144.7 dB | ss_hot | schematic, every corner |
+| active_power | at most 9 mW | 3.85 mW | 3.85 mW | tt | schematic |
+| powerdown_current | at most 10 uA | 0.93 uA | 0.93 uA | ff_hot | schematic, controller as kit cells |
+| wake_time | at most 200 ns | 50 ns | 70 ns | ss_cold | schematic, every corner |
+| cal_cycles | at most 40 | 25 | 25 | every sample | schematic with the co-simulated controller, 10 mismatch samples a corner |
+| cal_drop | 160 to 240 mV | 187.5 mV | 205.4 mV | ff_hot | schematic with the co-simulated controller, 10 mismatch samples a corner |
+| kept_code_gain (project row) | 3 to 9 dB | 5.26 dB | 7.24 dB | ss_hot | schematic, `signoff sim` of the drift bench at ss_hot and ff_cold |
+| iip3 (stretch) | at least -6 dBm | 3.32 dBm | 3.32 dBm | tt | schematic |
+| noise_figure (stretch, estimate) | at most 14 dB | 17.3 dB | 17.3 dB | tt | estimate from frozen-state .noise, `signoff sim` of the noise bench at tt |
+
+The LO-to-RF isolation of the schematic is that of a perfectly symmetric
+pair, so it says little until the extracted core is simulated. The noise
+figure is an estimate, because ngspice has no periodic noise analysis. It
+averages sixteen frozen states of the LO period and weights the generators
+ahead of the switches as they act at RF.
+
+The rows model_agreement, logic_bench, logic_reset, route_violations,
+setup_slack and hold_slack have no bench yet, because the real-number model
+and the routed controller are later work. They and every unbuilt part stand
+in signoff/pending, which CI prints.
+
+## 2 Use
+
+Two commands build and check everything on a clean clone:
+
+```
+make sim     # builds the controller, calibrates once at tt and prints the code and gain
+make test    # the project's own tests, then signoff run on every configuration
+```
+
+`make` alone builds the co-simulated controller (Icarus), its synthesized
+netlist (Yosys on sky130_fd_sc_hd) and that netlist as SPICE of the kit's
+cells. One bench at one corner is run with
+`signoff sim signoff/mixer.toml BENCH --corner tt`.
+
+The project needs these tools on the machine: ngspice 45 with d_cosim and
+Icarus support, Icarus Verilog 13, Yosys, Python 3 with numpy and pytest, the
+SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges
+every row of the specification. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
+pending list.
+
+## 3 Run time
+
+The whole sign-off run took 559 s on 8 cores. The longest single benches are
+the compression staircase (about 200 s with its calibration) and the
+powerdown run with the controller as kit cells (about 145 s). The whole CI
+run is recorded in section 4 once it has passed on a clean clone.
+
+## 4 Layout of the repository
+
+| folder | contents |
+|---|---|
+| circuit | one hand-written subcircuit a leaf block, mixer_core.sp and mixer.sp |
+| bench | ngspice decks and the two bench scripts (calibrated.py, noise_estimate.py) |
+| analysis | tone, compression, intercept, noise and settling measurements |
+| rtl, synth | the calibration controller, its co-simulation wrapper and synthesis |
+| signoff | the locked limits, the configuration and the pending list |
+| doc | the design review table and the design-failure notes |
+| tests | the project's own tests and their cases |
