@@ -25,7 +25,7 @@ Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
 
 .control
 set num_threads=1
-tran 5p 950n 0 5p
+tran 10p 950n 0 10p
 linearize v(if_p) v(if_n)
 set wr_singlescale
 set wr_vecnames

@@ -1,0 +1,88 @@
+# ==============================================================================
+# test_bench_calibrated.py : deck assembly of the calibrated benches
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+import calibrated  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture
+def signoff_files(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    return header, netlist
+
+
+# ------------------------------------------------------------------------------
+# Assembly
+# ------------------------------------------------------------------------------
+
+def test_assembly_replaces_the_kit_and_the_leaf_blocks(signoff_files):
+    header, netlist = signoff_files
+    lines = calibrated.assemble(ROOT / "bench" / "pins.sp", {"code": 21}).split("\n")
+    assert lines[0].startswith("pins:")
+    assert lines[1] == f'.include "{header}"' and lines[2] == f'.include "{netlist}"'
+    assert not any(line.startswith(".lib") for line in lines)
+    assert not any(line.endswith('blocks.sp"') for line in lines)
+    assert f'.include "{ROOT / "circuit" / "mixer.sp"}"' in lines
+    assert f'.include "{ROOT / "bench" / "sources.sp"}"' in lines
+
+
+def test_parameters_come_last_so_they_win(signoff_files):
+    lines = calibrated.assemble(ROOT / "bench" / "pins.sp", {"code": 21}).split("\n")
+    assert lines.index(".param code=21") == lines.index(".end") - 1
+    assert lines.index(".param code=21") > max(number for number, line in enumerate(lines) if "code_pins.sp" in line)
+
+
+def test_drift_conditions_follow_the_header(signoff_files):
+    lines = calibrated.assemble(ROOT / "bench" / "pins.sp", {}, (85, 1.62)).split("\n")
+    assert lines[3:5] == [".temp 85", ".param vdd=1.62"]
+
+
+def test_drift_direction_by_process(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    assert calibrated.drift_conditions() == ((-40, 1.98), (85, 1.62))
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    assert calibrated.drift_conditions() == ((85, 1.62), (-40, 1.98))
+    monkeypatch.setenv("SIGNOFF_PROCESS", "sf")
+    with pytest.raises(calibrated.BenchError):
+        calibrated.drift_conditions()
+
+
+def test_missing_include_fails(signoff_files, tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken\n.include nothing_here.sp\n.end\n")
+    with pytest.raises(calibrated.BenchError, match="cannot find"):
+        calibrated.assemble(deck, {})
+
+
+def test_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(calibrated.BenchError, match="SIGNOFF_HEADER"):
+        calibrated.assemble(ROOT / "bench" / "pins.sp", {})
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def test_figures_read_measures_and_skip_other_lines():
+    text = ("code                =  1.70000e+01\n"
+            "drop_mv             =  1.972100e+02 from=  1.5e-07 to=  2.5e-07\n"
+            "Doing analysis at TEMP = 27.000000\n"
+            "cycles = failed\n")
+    found = calibrated.figures(text)
+    assert found == {"code": 17.0, "drop_mv": 197.21}
