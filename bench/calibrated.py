@@ -82,6 +82,12 @@ def figures(text):
             for match in re.finditer(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", text)}
 
 
+def with_analysis():
+    """The environment, with the project's analysis package importable."""
+    path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
+    return os.environ | {"PYTHONPATH": path}
+
+
 def link_controller(folder):
     """ngspice lowers the case of the controller's path, so it is linked here."""
     link = folder / "calibration_cosim.vvp"
@@ -150,9 +156,8 @@ def main():
         print(f"{name} = {measured[name]:.6g}")
 
     if arguments.post:
-        path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
         done = subprocess.run(arguments.post, shell=True, cwd=folder, capture_output=True, text=True,
-                              env=os.environ | {"PYTHONPATH": path})
+                              env=with_analysis())
         sys.stderr.write(done.stderr)
         if done.returncode != 0:
             raise BenchError(f"the post command failed: {done.stderr.strip()[-300:]}")

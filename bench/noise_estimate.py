@@ -8,7 +8,6 @@ instants of one LO period, at IF on the output and at RF on the switch tail,
 and print the SSB noise figure estimate."""
 
 import math
-import os
 import shutil
 import subprocess
 import sys
@@ -16,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from calibrated import ROOT, BenchError, environment, figures, link_controller, simulate
+from calibrated import ROOT, BenchError, environment, figures, link_controller, simulate, with_analysis
 
 STATES    = 16
 F_LO      = 1.8e9
@@ -32,9 +31,8 @@ REFERENCE = "onoise.m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8.id"
 
 
 def analysis(*arguments):
-    path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
     done = subprocess.run([sys.executable, "-m", *arguments], capture_output=True, text=True,
-                          env=os.environ | {"PYTHONPATH": path})
+                          env=with_analysis())
     if done.returncode != 0:
         raise BenchError(f"{arguments[0]} failed: {done.stderr.strip()[-300:]}")
     return figures(done.stdout)

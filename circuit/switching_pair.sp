@@ -12,12 +12,13 @@
 XM2 outp gate_p tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
 XM3 outn gate_n tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
 
-* LO coupling, 1 pF against about 70 fF of gate
+* LO coupling, 1 pF against about 140 fF of gate
 XClop lo_p gate_p sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XClon lo_n gate_n sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * gate bias resistors, 6 kohm
-* 6 ns with the coupling MIM, high against 88 ohm of the MIM at 1.8 GHz
+* High against 88 ohm of the MIM at 1.8 GHz. With the coupling MIMs they set
+* the slowest wake term, 20 to 25 ns to 63 % from enable.
 XRgp lo_bias gate_p vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRgn lo_bias gate_n vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 

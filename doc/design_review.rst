@@ -122,3 +122,74 @@ design had moved on by then, and each case was checked against it.
        old value on an abort. cal_start acts on its rising edge only.
      - controller testbench cases for a repeated run, an abort and a held
        cal_start
+
+3 Review of the changes made in design
+======================================
+
+Three changes were made to the plan during design. The switch gates are
+biased at 3/4 VDD with 80 um switches and an M1 of 108/0.25, the comparator
+samples its inputs onto 200 fF before it fires, and the controller keeps one
+flop on the free-running clock. They were reviewed by a reviewer who had no
+part in them, with short ngspice runs at the worst corners, OpenSTA on the
+synthesized controller and one Icarus run. No serious fault was found. The
+table below gives the minor ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - en low for less than one clock period between two gated edges is not
+       seen by the controller, so a run that the replica could not follow
+       commits a wrong code.
+     - minor
+     - None in the logic. The port table requires en to stay low for at
+       least one clock period, which a burst receiver's power-down always
+       does.
+     - not covered by a test, the rule is stated in the README port table
+   * - 13
+     - cal_start feeds the clock gate and the gated flops without a
+       synchronizer, so an asynchronous edge within 0.3 to 1.6 ns of a clock
+       edge can start a run with a stale step count.
+     - minor
+     - None in the logic. cal_start is specified as launched from a flop on
+       clk.
+     - the routed controller's hold and setup checks, pending
+   * - 14
+     - The lo_bias wake was budgeted without the coupling MIMs behind the
+       gate resistors. The switch gates reach 63 % in 20 to 25 ns, twice the
+       budget.
+     - minor
+     - Comments corrected. The wake row keeps its margin (70 ns at ss_cold).
+     - wake bench (wake_time) at every corner
+   * - 15
+     - The enable pfet of lo_bias drops about 90 mV, so the node sits at
+       0.71 VDD rather than 3/4.
+     - minor
+     - Comments corrected. M1 keeps at least 0.15 V above its saturation
+       voltage at every corner with the LO parked.
+     - gain and calibration benches at every corner
+   * - 16
+     - The replica tracks the main drop within 2 % at tt and the slow
+       corners but misses by 2.7 to 3.7 % at the fast corners, half of it
+       from the 2.9 um fingers of M1r against 2.7 um in M1.
+     - minor
+     - Open. M1r can be built from M1's finger with the 7.4 % taken in
+       R_rep when the core is drawn.
+     - conversion_gain and gain_mismatch at every corner
+   * - 17
+     - A note said that the calibration decks run at the default reltol, and
+       a comment gave the switch gate as 70 fF in one place and 140 fF in
+       another.
+     - minor
+     - Note and comment corrected.
+     - reading
+
+The reviewer also noted from the calibration logs that one ff_cold mismatch
+sample clips at code 31, where it would need about 33, and still lands at
+194 mV. The DAC range at ff_cold is about 3.5 sigma from the 160 mV limit.

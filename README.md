@@ -32,13 +32,15 @@ calibration and draws under 1 uA while it sleeps.
 
 ## 1 Results
 
-The figures below come from the whole sign-off run `signoff run signoff/mixer.toml`
-of 2026-12-25 on this machine (build/signoff/mixer/report.json), except where
-a row names its own `signoff sim` run. Every figure is a transistor-level
-schematic simulation with junction areas and estimated wire loads. No layout
-has been drawn, so nothing is extracted yet. The corners are tt (1.8 V,
-27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high R and C) and ff_cold
-and ff_hot (1.98 V, -40 and 85 C, low R and C).
+The figures below come from the whole sign-off run `signoff run -j 8
+signoff/mixer.toml` of 2026-12-25 on this machine (build/signoff/mixer/report.json
+and spec/table.md), except where a row names a `signoff sim` run. Every
+figure is a transistor-level schematic simulation with junction areas and
+estimated wire loads. No layout has been drawn, so nothing is extracted yet.
+The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C,
+high R and C) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low R and C).
+
+The rows of the specification are given first.
 
 | row | limit | least | greatest | worst at | source |
 |---|---|---|---|---|---|
@@ -50,16 +52,27 @@ and ff_hot (1.98 V, -40 and 85 C, low R and C).
 | powerdown_current | at most 10 uA | 0.93 uA | 0.93 uA | ff_hot | schematic, controller as kit cells |
 | wake_time | at most 200 ns | 50 ns | 70 ns | ss_cold | schematic, every corner |
 | cal_cycles | at most 40 | 25 | 25 | every sample | schematic with the co-simulated controller, 10 mismatch samples a corner |
-| cal_drop | 160 to 240 mV | 187.5 mV | 205.4 mV | ff_hot | schematic with the co-simulated controller, 10 mismatch samples a corner |
-| kept_code_gain (project row) | 3 to 9 dB | 5.26 dB | 7.24 dB | ss_hot | schematic, `signoff sim` of the drift bench at ss_hot and ff_cold |
+| cal_drop | 160 to 240 mV | 190.9 mV | 200.8 mV | ff_cold | schematic with the co-simulated controller, 10 mismatch samples a corner |
 | iip3 (stretch) | at least -6 dBm | 3.32 dBm | 3.32 dBm | tt | schematic |
-| noise_figure (stretch, estimate) | at most 14 dB | 17.3 dB | 17.3 dB | tt | estimate from frozen-state .noise, `signoff sim` of the noise bench at tt |
+| noise_figure (stretch, estimate) | at most 14 dB | 15.1 dB | 19.0 dB | ff_hot | estimate from frozen-state .noise, every corner |
+
+The project adds rows of its own for the cases of the second review and for
+the comparator.
+
+| row | limit | least | greatest | worst at | source |
+|---|---|---|---|---|---|
+| kept_code_gain | 3 to 9 dB | 5.26 dB | 7.24 dB | ff_cold | schematic, calibrated at one end of temperature and supply and measured at the other |
+| gain_mismatch | 3 to 9 dB | 5.12 dB | 7.43 dB | ff_cold | schematic, 10 mismatch samples at ss_hot and ff_cold |
+| comparator_trip | -3 to 3 mV | 0 mV | 0 mV | tt | schematic, resolution 0.25 mV |
+| comparator_offset | at most 8 mV at 3 sigma | 4.58 mV | 4.58 mV | tt | schematic, 10 mismatch samples |
 
 The LO-to-RF isolation of the schematic is that of a perfectly symmetric
 pair, so it says little until the extracted core is simulated. The noise
 figure is an estimate, because ngspice has no periodic noise analysis. It
 averages sixteen frozen states of the LO period and weights the generators
-ahead of the switches as they act at RF.
+ahead of the switches as they act at RF. The kept code holds the gain window
+over the whole temperature and supply range, so no recalibration is needed
+for drift alone.
 
 The rows model_agreement, logic_bench, logic_reset, route_violations,
 setup_slack and hold_slack have no bench yet, because the real-number model
@@ -86,6 +99,32 @@ SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges
 every row of the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
 pending list.
+
+### 2.1 Pins
+
+The analog level circuit/mixer.sp has the pins below. The controller sits
+beside it in the benches, co-simulated or as kit cells, and drives code and
+cal_en.
+
+| pin | direction | use |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| rf | in | 50 ohm port, terminated on chip, AC coupled to M1 |
+| lo_p, lo_n | in | 50 ohm sources of 0 dBm each, 180 degrees apart, not terminated |
+| if_p, if_n | out | DC near VDD - 0.2 V, into 1 pF to ground and 2 kohm per side |
+| ibias | in | 10 uA sunk by the chip's bias block while en is high |
+| vref | in | 1.2 V below VDD, read only during calibration |
+| en | in | high: active. Low: mirror, DAC, switches, dividers and replica off |
+| code4..code0 | in | DAC code from the controller |
+| cal_en | in | replica, divider and comparator clock on (with en) |
+| clk | in | 20 MHz; the comparator fires on its falling edge |
+| cmp | out | high when the replica drop exceeds the tap, valid at the next rising edge |
+
+The controller (rtl/calibration_controller.sv) adds rst_n, cal_start and
+cal_done. cal_start acts on its rising edge and must be launched from a flop
+on clk, because it reaches the clock gate without a synchronizer. An abort
+needs en low for at least one clock period. cal_done falls when a run starts,
+rises at commit and returns to its old value when a run is aborted.
 
 ## 3 Run time
 

@@ -50,9 +50,8 @@ largest disturbance on the replica node is 0.18 mV (ff, 85 C).
 
 The sampled gates float while the latch fires, so ngspice's default
 reltol of 1e-3 loses enough of their charge to flip decisions within 5 mV
-at ss and -40 C. The comparator testbenches set reltol to 1e-4. The
-calibration decks still run at the default, and their decisions can carry
-an error of that size.
+at ss and -40 C. Every deck in which the comparator fires (its own
+testbenches, calibrate.sp and replica_drop.sp) sets reltol to 1e-4.
 
 ## Offset
 
