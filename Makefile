@@ -19,7 +19,7 @@ include rtl/rules.mk
 # One calibrated gain run at the typical corner, printing the code and gain.
 
 sim: all
-	$(SIGNOFF) sim signoff/mixer.toml gain --corner tt
+	$(SIGNOFF) sim signoff/mixer.toml gain --corner tt --samples 0
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -91,7 +91,7 @@ XMs0   source0     code0_b iout vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 a
 * gate line pull-up, turns every unit off in power-down
 XMoff  ibias       en      vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* code and enable inverters
+* code and enable inverters, minimum, static
 XMicode4p code4_b code4 vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMicode4n code4_b code4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMicode3p code3_b code3 vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58

@@ -24,7 +24,7 @@ XRrep4   rep3    rep     vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 * Matches the divider tap, and takes the comparator kickback.
 XCk      rep     vdd     sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* calibration enable, cal_en and en
+* calibration enable, cal_en and en, minimum static gates
 XMnandpa cal_on_b cal_en vdd      vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMnandpb cal_on_b en     vdd      vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMnandna cal_on_b cal_en nand_mid vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58

@@ -18,13 +18,13 @@ XM1 tail gate vss vss sky130_fd_pr__nfet_01v8 w=108 l=0.25 nf=40 ad=15.66 as=16.
 XCc rf gate sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * gate bias resistor, 3 kohm
-* R_b C_c near 7 ns for wake, and 3 kohm against 42 ohm of C_c at 1.9 GHz
+* R_b C_c of 6 ns for wake, and 3 kohm against 42 ohm of C_c at 1.9 GHz
 XRb mirror gate vss sky130_fd_pr__res_high_po w=1.41 l=11.82
 
-* enable
+* enable inverter, minimum, static
 XMenp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMenn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* pull-down, 2/0.15 drains the mirror node within a few ns in power-down
+* pull-down, 2/0.15, turns M1 off through R_b within about 10 ns
 XMoff mirror en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire estimates

@@ -17,24 +17,26 @@ behind a clock gate, so the mixer wakes from power-down without a new
 calibration and draws under 1 uA while it sleeps.
 
 ```
-                      vdd                          vdd            vdd
-                 Rc  |    |  Rc               4 Rc  |     5 units  |
-      if_p ----------+    +---------- if_n          +-- rep        +-- tap (vdd - 0.2 V)
-                     |    |                         |     |        |     |
-        lo_p --||-- M2    M3 --||-- lo_n      lo_bias-M2r |   1 unit    |
-                      \  /                          |     +--> StrongARM <--+
-                      tail                         M1r          | cmp
-                       |                            |           v
-         rf --+--||-- M1        ibias --> bias_dac --+-- mirror   calibration
-              |       | R_b                  ^                   controller
-           50 ohm    mirror                  +------- code[4:0] ----+
+ vdd ----+-----------+---------------+------------------+
+         |           |               |                  |
+         Rc          Rc            4 Rc               1 unit
+         |           |               |                  +---- tap
+ if_p ---+           +--- if_n       +---- rep        5 units
+         |           |               |                  |
+ lo_p -||- M2       M3 -||- lo_n    M2r -- lo_bias     vref
+          \         /                |
+            tail                    M1r -- mirror      rep, tap --> StrongARM --> cmp
+             |                                                          |
+ rf --+-||-- M1 -- R_b -- mirror <-- bias_dac <-- code4..0 <-- controller
+      |
+    50 ohm
 ```
 
 ## 1 Results
 
-The figures below come from the whole sign-off run `signoff run -j 8
-signoff/mixer.toml` of 2026-12-25 on this machine (build/signoff/mixer/report.json
-and spec/table.md), except where a row names a `signoff sim` run. Every
+The figures below come from the CI run of 2026-12-25 on a clean clone
+(`bash .ci/run`, which ends with `signoff run -j 8 signoff/mixer.toml`; its
+build/signoff/mixer/report.json and spec/table.md). Every
 figure is a transistor-level schematic simulation with junction areas and
 estimated wire loads. No layout has been drawn, so nothing is extracted yet.
 The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C,
@@ -46,7 +48,7 @@ The rows of the specification are given first.
 |---|---|---|---|---|---|
 | conversion_gain (calibrated) | 3 to 9 dB | 5.23 dB | 7.29 dB | ss_cold | schematic, every corner |
 | function_typical (code 16 on pins) | 3 to 9 dB | 5.97 dB | 5.97 dB | tt | schematic |
-| input_p1db | at least -15 dBm | -5.43 dBm | -2.39 dBm | ss_cold | schematic, every corner |
+| input_p1db | at least -15 dBm | -5.44 dBm | -2.39 dBm | ss_cold | schematic, every corner |
 | lo_rf_isolation | at least 30 dB | 125.5 dB | 144.7 dB | ss_hot | schematic, every corner |
 | active_power | at most 9 mW | 3.85 mW | 3.85 mW | tt | schematic |
 | powerdown_current | at most 10 uA | 0.93 uA | 0.93 uA | ff_hot | schematic, controller as kit cells |
@@ -128,10 +130,12 @@ rises at commit and returns to its old value when a run is aborted.
 
 ## 3 Run time
 
-The whole sign-off run took 559 s on 8 cores. The longest single benches are
-the compression staircase (about 200 s with its calibration) and the
-powerdown run with the controller as kit cells (about 145 s). The whole CI
-run is recorded in section 4 once it has passed on a clean clone.
+The CI run of 2026-12-25 on a clean clone, with an empty HOME, took 610 s on
+this 8-core machine, 598 s of it in the spec check. The longest single bench
+runs were the wake transient (165 s with its calibration), the powerdown run
+with the controller as kit cells (145 s) and the compression staircase
+(140 s). These times are wall-clock times of runs that shared the machine,
+read from the run folders.
 
 ## 4 Layout of the repository
 
