@@ -11,6 +11,8 @@ compression: RF power staircase for input 1 dB compression
 .include code_pins.sp
 
 .param f_rf=1.9e9
+* The compression post command in signoff/mixer.toml repeats the staircase
+* (start, step, count, timing), so change them together.
 .param step_start=20n
 .param step_time=30n
 

@@ -9,6 +9,9 @@ pins: conversion gain with the code on pins
 .include rf_port.sp
 .include code_pins.sp
 
+* The tone post commands in signoff/mixer.toml and noise_estimate.py read
+* pins.txt over 60 to 80 ns, so a shorter run must move them too.
+
 * device under test
 Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
 + code4 code3 code2 code1 code0 cal_en clk cmp mixer

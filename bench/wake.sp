@@ -10,6 +10,8 @@ wake: enable to gain with the stored code
 .include rf_port.sp
 .include code_pins.sp
 
+* The settling post command in signoff/mixer.toml repeats t_en and the
+* final window, so change them together.
 .param en_start=0
 .param t_en=300n
 

@@ -9,7 +9,7 @@
 * replica of M1, 14.5/0.25 in 5 fingers of 2.9 um
 * M1/8 plus 7.4%: the LO lifts the main tail by about 0.26 V, which raises
 * the main current by that much over this leg, whose switch gate is at DC.
-XM1r     tail    mirror  vss  vss sky130_fd_pr__nfet_01v8 w=14.5 l=0.25 nf=5 ad=2.523 as=2.523 pd=18.98 ps=18.98
+XM1r     tail    mirror  vss  vss sky130_fd_pr__nfet_01v8 w=14.5 l=0.25 nf=5 ad=2.523 as=2.523 pd=19.14 ps=19.14
 
 * replica switch, M2/4 at the same current density as one switch with the LO parked
 XM2r     rep     gate    tail vss sky130_fd_pr__nfet_01v8 w=20  l=0.15 nf=10 ad=2.9   as=3.48  pd=22.9  ps=27.48
@@ -33,6 +33,7 @@ XMinvp   cal_on   cal_on_b vdd    vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 
 XMinvn   cal_on   cal_on_b vss    vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * switch gate from lo_bias through a transmission gate, grounded when off
+* minimum devices, since the gate draws no DC current
 XMtgn    lo_bias  cal_on   gate   vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMtgp    lo_bias  cal_on_b gate   vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMoff    gate     cal_on_b vss    vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

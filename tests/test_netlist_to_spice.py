@@ -87,20 +87,38 @@ def test_kit_cells_take_the_kit_pin_order(tmp_path):
 # Inputs that must fail
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("case, message", [
-    ("unknown_cell.v", "unknown cell testcell_nand"),
-    ("unknown_pin.v", "pin Z of instance _002_"),
-    ("open_input.v", "pin D of instance flop_1"),
-    ("positional.v", "positional connections"),
-    ("assign.v", "assign statements"),
-    ("garbled.v", "unexpected end of netlist"),
-    ("collision.v", "collides"),
-    ("unknown_constant.v", "unsupported constant"),
-])
-def test_bad_netlist_fails(tmp_path, case, message):
-    result, text = run(CASES / case, tmp_path)
+# Each case is good.v with one edit, so the cases differ from it only there.
+BAD_EDITS = {
+    "unknown_cell":     ("testcell_inv _002_ (", "testcell_nand _002_ (", "unknown cell testcell_nand"),
+    "unknown_pin":      ("    .Y(q[0])", "    .Z(q[0])", "pin Z of instance _002_"),
+    "open_input":       ("    .D(1'b1),\n", "", "pin D of instance flop_1"),
+    "positional":       ("testcell_tie tie (\n    .LO(low)\n  );", "testcell_tie tie (vss, vss, vdd, vdd, , low);",
+                         "positional connections"),
+    "assign":           ("  wire low;\n", "  wire low;\n  assign q[0] = low;\n", "assign statements"),
+    "garbled":          ("    .A(\\state[0] ),", "    .A(\\s", "unexpected end of netlist"),
+    "collision":        ("    .Y(_004_)", "    .Y(q1)", "collides"),
+    "unknown_constant": ("    .D(1'b1),", "    .D(1'bx),", "unsupported constant"),
+}
+
+
+def edited_case(tmp_path, name):
+    """good.v with one edit; for garbled, cut off right after it."""
+    before, after, _ = BAD_EDITS[name]
+    text = (CASES / "good.v").read_text()
+    assert text.count(before) == 1, f"the edit of {name} no longer matches good.v"
+    text = text.replace(before, after)
+    if name == "garbled":
+        text = text[:text.index(after) + len(after)]
+    path = tmp_path / f"{name}.v"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("name", sorted(BAD_EDITS))
+def test_bad_netlist_fails(tmp_path, name):
+    result, text = run(edited_case(tmp_path, name), tmp_path)
     assert result.returncode != 0
-    assert message in result.stderr
+    assert BAD_EDITS[name][2] in result.stderr
     assert text is None
 
 
