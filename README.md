@@ -36,7 +36,7 @@ calibration and draws under 1 uA while it sleeps.
 
 The figures below come from the CI runs of 2026-12-25 on clean clones
 (`bash .ci/run`, which ends with `signoff run -j 8 signoff/mixer.toml`; its
-build/signoff/mixer/report.json and spec/table.md, the same in both runs). Every
+build/signoff/mixer/report.json and spec/table.md, the same in every run). Every
 figure is a transistor-level schematic simulation with junction areas and
 estimated wire loads. No layout has been drawn, so nothing is extracted yet.
 The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C,
@@ -130,13 +130,13 @@ rises at commit and returns to its old value when a run is aborted.
 
 ## 3 Run time
 
-Two CI runs of 2026-12-25 on clean clones, with an empty HOME, took 610 s
-and 703 s on this 8-core machine, 598 s and 688 s of it in the spec check.
-Both gave the figures of section 1. The longest single bench runs were the
-wake transient (165 and 195 s with its calibration), the compression
-staircase (140 and 157 s) and the powerdown run with the controller as kit
-cells (145 s). These are wall-clock times of runs that shared the machine,
-read from the run folders.
+Three CI runs of 2026-12-25 on clean clones, with an empty HOME, took 610 s,
+703 s and 632 s on this 8-core machine, 598 s, 688 s and 619 s of it in the
+spec check. All three gave the figures of section 1, the last one on the
+final netlists. The longest single bench runs were the wake transient (165
+to 195 s with its calibration), the compression staircase (140 to 157 s) and
+the powerdown run with the controller as kit cells (145 s). These are
+wall-clock times of runs that shared the machine, read from the run folders.
 
 ## 4 Layout of the repository
 
