@@ -7,6 +7,7 @@ calibrate: one calibration with the controller co-simulated
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/blocks.sp
 .include sources.sp
+.include clock.sp
 .include rf_port.sp
 .include controller_cosim.sp
 

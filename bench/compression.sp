@@ -8,6 +8,7 @@ compression: RF power staircase for input 1 dB compression
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/blocks.sp
 .include sources.sp
+.include clock.sp
 .include code_pins.sp
 
 .param f_rf=1.9e9

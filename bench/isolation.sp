@@ -8,6 +8,7 @@ isolation: LO leakage to the RF port
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/blocks.sp
 .include sources.sp
+.include clock.sp
 .include rf_port.sp
 .include code_pins.sp
 

@@ -9,6 +9,7 @@ noise_state: output noise at IF with the switches frozen
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/blocks.sp
 .include sources.sp
+.include clock.sp
 .include code_pins.sp
 
 .param lo_on=0

@@ -8,6 +8,7 @@ noise_tail: switch tail noise at RF with the switches frozen
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/blocks.sp
 .include sources.sp
+.include clock.sp
 .include code_pins.sp
 
 .param lo_on=0

@@ -9,6 +9,7 @@ powerdown: supply current with enable low and the clock running
 .include ../circuit/blocks.sp
 .include ../build/synth/calibration_controller.sp
 .include sources.sp
+.include clock.sp
 .include rf_port.sp
 
 .param en_start=0

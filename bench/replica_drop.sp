@@ -8,6 +8,7 @@ replica_drop: replica load drop at the code on pins
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/blocks.sp
 .include sources.sp
+.include clock.sp
 .include rf_port.sp
 .include code_pins.sp
 

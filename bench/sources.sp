@@ -22,16 +22,11 @@ Vlon     lon_source 0      SIN(0 {-lo_emf} {f_lo})
 Rlop     lop_source lo_p   50
 Rlon     lon_source lo_n   50
 
-* enable and clock, 0.5 ns edges through 50 ohm
+* enable, 0.5 ns edges through 50 ohm
 Ven      en_source 0       PWL(0 {vdd*en_start} {t_en} {vdd*en_start} {t_en+0.5n} {vdd})
 Ren      en_source en      50
-Vclk     clk_source 0      PULSE(0 {vdd} 0 0.5n 0.5n 24.5n 50n)
-Rclk     clk_source clk    50
 
 * IF load, 2 kohm and 1 pF per side
 Rif      if_p      if_n    4k
 Cifp     if_p      0       1p
 Cifn     if_n      0       1p
-
-* comparator output load, one standard-cell input
-Ccmp     cmp       0       5f

@@ -9,6 +9,7 @@ twotone: two-tone intermodulation at the code on pins
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/blocks.sp
 .include sources.sp
+.include clock.sp
 .include code_pins.sp
 
 * The intercept post command in signoff/mixer.toml repeats rf_dbm and the

@@ -7,6 +7,7 @@ wake: enable to gain with the stored code
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/blocks.sp
 .include sources.sp
+.include clock.sp
 .include rf_port.sp
 .include code_pins.sp
 

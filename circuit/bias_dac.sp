@@ -105,20 +105,5 @@ XMicode0n code0_b code0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.1
 XMienp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMienn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire estimates
-Cw_ibias  ibias       vdd 20f
-Cw_iout   iout        vss 10f
-Cw_base   source_base vdd 8f
-Cw_src0   source0     vdd 2f
-Cw_src1   source1     vdd 3f
-Cw_src2   source2     vdd 4f
-Cw_src3   source3     vdd 5f
-Cw_src4   source4     vdd 6f
-Cw_code4_b code4_b vss 2f
-Cw_code3_b code3_b vss 2f
-Cw_code2_b code2_b vss 2f
-Cw_code1_b code1_b vss 2f
-Cw_code0_b code0_b vss 2f
-Cw_en_b en_b vss 2f
 
 .ends bias_dac

@@ -14,8 +14,5 @@ XRcn vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 XCfp outp vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCfn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
-* wire estimates
-Cw_outp outp vss 15f
-Cw_outn outn vss 15f
 
 .ends if_load

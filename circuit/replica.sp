@@ -6,10 +6,11 @@
 
 .subckt replica vdd vss mirror lo_bias rep en cal_en
 
-* replica of M1, 14.5/0.25 in 5 fingers of 2.9 um
-* M1/8 plus 7.4%: the LO lifts the main tail by about 0.26 V, which raises
-* the main current by that much over this leg, whose switch gate is at DC.
-XM1r     tail    mirror  vss  vss sky130_fd_pr__nfet_01v8 w=14.5 l=0.25 nf=5 ad=2.523 as=2.523 pd=19.14 ps=19.14
+* replica of M1, seven of its 2.08 um fingers
+* 7/52 is M1/8 plus 7.7%: the LO lifts the main tail by about 0.26 V, which
+* raises the main current by that much over this leg, whose switch gate is
+* at DC.
+XM1r     tail    mirror  vss  vss sky130_fd_pr__nfet_01v8 w=14.56 l=0.25 nf=7 ad=2.41 as=2.41 pd=18.96 ps=18.96
 
 * replica switch, M2/4 at the same current density as one switch with the LO parked
 XM2r     rep     gate    tail vss sky130_fd_pr__nfet_01v8 w=20  l=0.15 nf=10 ad=2.9   as=3.48  pd=22.9  ps=27.48
@@ -38,15 +39,5 @@ XMtgn    lo_bias  cal_on   gate   vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 
 XMtgp    lo_bias  cal_on_b gate   vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMoff    gate     cal_on_b vss    vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire estimates
-Cw_rep   rep      vss 15f
-Cw_tail  tail     vss 5f
-Cw_gate  gate     vss 3f
-Cw_rep1  rep1     vss 2f
-Cw_rep2  rep2     vss 2f
-Cw_rep3  rep3     vss 2f
-Cw_on    cal_on   vss 2f
-Cw_on_b  cal_on_b vss 2f
-Cw_nand  nand_mid vss 1f
 
 .ends replica

@@ -13,8 +13,10 @@ XM2 outp gate_p tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12
 XM3 outn gate_n tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
 
 * LO coupling, 1 pF against about 140 fF of gate
-XClop lo_p gate_p sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XClon lo_n gate_n sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* Bottom plates on the driven LO side, so their substrate capacitance loads
+* the 50 ohm source and not the switch gates.
+XClop gate_p lo_p sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XClon gate_n lo_n sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * gate bias resistors, 6 kohm
 * High against 88 ohm of the MIM at 1.8 GHz. With the coupling MIMs they set
@@ -22,11 +24,5 @@ XClon lo_n gate_n sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XRgp lo_bias gate_p vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRgn lo_bias gate_n vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 
-* wire estimates
-Cw_tail   tail   vss 10f
-Cw_gate_p gate_p vss 5f
-Cw_gate_n gate_n vss 5f
-Cw_lo_p   lo_p   vss 10f
-Cw_lo_n   lo_n   vss 10f
 
 .ends switching_pair

@@ -4,18 +4,19 @@
 * M1 is the output device of a 1:20 mirror fed by the current DAC at mirror.
 * RF reaches its gate through C_c, and R_b brings the bias from the mirror.
 
-.subckt transconductor vdd vss rf mirror tail en
+.subckt transconductor vdd vss rf mirror gate tail en
 
 * mirror reference, 5.4/0.25 in 2 fingers of 2.7 um
 XMref mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.25 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96
 
-* RF device, 20 x Mref in 40 fingers
+* RF device, 52 fingers of 2.08 um
 * 108 um sets gm/Id near 9 at 2 mA, centring the gain window over corners.
 * L = 0.25 um halves the current rise as the LO lifts the tail.
-XM1 tail gate vss vss sky130_fd_pr__nfet_01v8 w=108 l=0.25 nf=40 ad=15.66 as=16.44 pd=119.6 ps=125.58
+* The finger is the replica's unit, so M1r is seven of the same fingers.
+XM1 tail gate vss vss sky130_fd_pr__nfet_01v8 w=108.16 l=0.25 nf=52 ad=15.68 as=16.29 pd=123.24 ps=127.98
 
-* RF coupling, 2 pF
-XCc rf gate sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* RF coupling, 2 pF, bottom plate on the driven rf side
+XCc gate rf sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * gate bias resistor, 3 kohm
 * R_b C_c of 6 ns for wake, and 3 kohm against 42 ohm of C_c at 1.9 GHz
@@ -27,11 +28,5 @@ XMenn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.14
 * pull-down, 2/0.15, turns M1 off through R_b within about 10 ns
 XMoff mirror en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire estimates
-Cw_mirror mirror vss 10f
-Cw_gate   gate   vss 10f
-Cw_tail   tail   vss 15f
-Cw_rf     rf     vss 10f
-Cw_en_b   en_b   vss 2f
 
 .ends transconductor
