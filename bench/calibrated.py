@@ -34,13 +34,22 @@ def environment(name):
 # Deck assembly
 # ------------------------------------------------------------------------------
 
-def assemble(deck, params, conditions=None):
+# The drawn core's schematic, for benches that read noise by device or probe
+# its inner nets, which the flat extraction renames.
+SCHEMATIC_CORE = ["bias_dac", "transconductor", "switching_pair", "if_load", "replica", "mixer_core"]
+
+
+def assemble(deck, params, conditions=None, schematic_core=False, text=None):
     """The deck's body on this run's models and cells, with params set last.
-    conditions (temp, vdd) replace the corner's own, for drift runs."""
+    conditions (temp, vdd) replace the corner's own, for drift runs. The core
+    comes from the run's netlist, extracted, unless schematic_core is set.
+    text, when given, stands for the deck's own text."""
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
-    lines = deck.read_text().split("\n")
+    lines = (deck.read_text() if text is None else text).split("\n")
     body = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
+    if schematic_core:
+        body += [f'.include "{ROOT / "circuit" / f"{name}.sp"}"' for name in SCHEMATIC_CORE]
     if conditions:
         body += [f".temp {conditions[0]}", f".param vdd={conditions[1]}"]
     for line in lines[1:]:
@@ -49,9 +58,6 @@ def assemble(deck, params, conditions=None):
             continue
         if words and words[0].lower() == ".include":
             target = (deck.parent / words[1].strip("'\"")).resolve()
-            if target.name == "blocks.sp":
-                body += [f'.include "{ROOT / "circuit" / "mixer_core.sp"}"', f'.include "{ROOT / "circuit" / "mixer.sp"}"']
-                continue
             if not target.is_file():
                 raise BenchError(f"{deck.name}: cannot find {words[1]}")
             line = f'.include "{target}"'
@@ -61,10 +67,10 @@ def assemble(deck, params, conditions=None):
     return "\n".join(body) + "\n"
 
 
-def simulate(deck, params, folder, conditions=None):
+def simulate(deck, params, folder, conditions=None, schematic_core=False, text=None):
     """Run one deck in the folder and return its log; any ngspice error raises."""
     target = folder / deck.name
-    target.write_text(assemble(deck, params, conditions))
+    target.write_text(assemble(deck, params, conditions, schematic_core, text))
     log = target.with_suffix(".log")
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", target.name], cwd=folder, stdout=stream,

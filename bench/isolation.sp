@@ -6,7 +6,7 @@ isolation: LO leakage to the RF port
 * the 50 ohm port.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../circuit/blocks.sp
+.include ../circuit/mixer.sp
 .include sources.sp
 .include clock.sp
 .include rf_port.sp

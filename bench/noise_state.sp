@@ -7,7 +7,7 @@ noise_state: output noise at IF with the switches frozen
 * keep their own noise.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../circuit/blocks.sp
+.include ../circuit/mixer.sp
 .include sources.sp
 .include clock.sp
 .include code_pins.sp

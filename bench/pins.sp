@@ -4,7 +4,7 @@ pins: conversion gain with the code on pins
 * ==============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../circuit/blocks.sp
+.include ../circuit/mixer.sp
 .include sources.sp
 .include clock.sp
 .include rf_port.sp
@@ -20,9 +20,9 @@ Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
 .control
 set num_threads=1
 tran 5p 80n 0 5p
-linearize v(if_p) v(if_n) v(xdut.gate) v(xdut.xcore.xsw.gate_p) v(xdut.xcore.xsw.gate_n)
+linearize v(if_p) v(if_n) v(xdut.gate)
 set wr_singlescale
 set wr_vecnames
-wrdata pins.txt v(if_p) v(if_n) v(xdut.gate) v(xdut.xcore.xsw.gate_p) v(xdut.xcore.xsw.gate_n)
+wrdata pins.txt v(if_p) v(if_n) v(xdut.gate)
 .endc
 .end

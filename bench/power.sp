@@ -4,7 +4,7 @@ power: active supply power with LO and RF running
 * ==============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../circuit/blocks.sp
+.include ../circuit/mixer.sp
 .include sources.sp
 .include clock.sp
 .include rf_port.sp

@@ -6,7 +6,7 @@ powerdown: supply current with enable low and the clock running
 * because a co-simulated controller draws no supply current.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../circuit/blocks.sp
+.include ../circuit/mixer.sp
 .include ../build/synth/calibration_controller.sp
 .include sources.sp
 .include clock.sp

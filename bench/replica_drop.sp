@@ -6,7 +6,7 @@ replica_drop: replica load drop at the code on pins
 * comparator run as in the last cycles of a calibration.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../circuit/blocks.sp
+.include ../circuit/mixer.sp
 .include sources.sp
 .include clock.sp
 .include rf_port.sp

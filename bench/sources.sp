@@ -2,11 +2,14 @@
 * sources.sp : supplies, ports and load around the mixer
 * ==============================================================================
 * The LO ports are 50 ohm sources set by available power. A deck parks them
-* at their DC bias with lo_on=0, and delays enable with en_start=0.
+* at their DC bias with lo_on=0, and delays enable with en_start=0. lo_n
+* can be set apart from lo_p in level and phase.
 
 .param lo_dbm=0
 .param lo_on=1
 .param lo_emf={lo_on*sqrt(8*50*1e-3*pwr(10, lo_dbm/10))}
+.param lo_imbalance_db=0
+.param lo_skew_deg=0
 .param f_lo=1.8e9
 .param t_en=1n
 .param en_start=1
@@ -18,7 +21,7 @@ Ibias    ibias     0       PWL(0 {10u*en_start} {t_en} {10u*en_start} {t_en+0.5n
 
 * LO ports, 180 degrees apart
 Vlop     lop_source 0      SIN(0 {lo_emf} {f_lo})
-Vlon     lon_source 0      SIN(0 {-lo_emf} {f_lo})
+Vlon     lon_source 0      SIN(0 {-lo_emf*pwr(10, -lo_imbalance_db/20)} {f_lo} 0 0 {lo_skew_deg})
 Rlop     lop_source lo_p   50
 Rlon     lon_source lo_n   50
 

@@ -36,9 +36,25 @@ def test_assembly_replaces_the_kit_and_the_leaf_blocks(signoff_files):
     assert lines[0].startswith("pins:")
     assert lines[1] == f'.include "{header}"' and lines[2] == f'.include "{netlist}"'
     assert not any(line.startswith(".lib") for line in lines)
-    assert not any(line.endswith('blocks.sp"') for line in lines)
     assert f'.include "{ROOT / "circuit" / "mixer.sp"}"' in lines
     assert f'.include "{ROOT / "bench" / "sources.sp"}"' in lines
+
+
+def test_every_deck_takes_the_core_from_the_run(signoff_files):
+    # one mixer_core in each run, the one in the run's netlist (extracted)
+    for deck in sorted((ROOT / "bench").glob("*.sp")):
+        text = calibrated.assemble(deck, {})
+        assert "mixer_core.sp" not in text and "blocks.sp" not in text, deck.name
+        assert "bias_dac.sp" not in text and "switching_pair.sp" not in text, deck.name
+
+
+def test_schematic_core_only_on_request(signoff_files):
+    header, netlist = signoff_files
+    lines = calibrated.assemble(ROOT / "bench" / "noise_state.sp", {}, schematic_core=True).split("\n")
+    core = f'.include "{ROOT / "circuit" / "mixer_core.sp"}"'
+    assert lines.count(core) == 1
+    assert lines.index(core) > lines.index(f'.include "{netlist}"')
+    assert f'.include "{ROOT / "circuit" / "bias_dac.sp"}"' in lines
 
 
 def test_parameters_come_last_so_they_win(signoff_files):
