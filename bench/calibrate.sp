@@ -22,11 +22,11 @@ calibrate: one calibration with the controller co-simulated
 
 * device under test
 Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
-+ code4 code3 code2 code1 code0 cal_en clk cmp mixer
++ code4 code3 code2 code1 code0 cal_en cal_clk cmp mixer
 
 * calibration controller
 Xctl vdd 0 clk rst_n en cal_start cmp code4 code3 code2 code1 code0 cal_en cal_done
-+ calibration_controller_cosim
++ cal_clk calibration_controller_cosim
 
 * reset and start, 0.5 ns edges through 50 ohm
 Vrst     rst_source   0 PWL(0 0 40n 0 40.5n {vdd})

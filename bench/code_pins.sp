@@ -1,5 +1,5 @@
 * ==============================================================================
-* code_pins.sp : stored code and calibration enable on pins
+* code_pins.sp : stored code, calibration enable and comparator clock on pins
 * ==============================================================================
 
 .param code=16
@@ -18,3 +18,7 @@ Rcode1   code1_source code1 50
 Rcode0   code0_source code0 50
 Vcal_en  cal_en_source 0   {vdd*cal_en_level}
 Rcal_en  cal_en_source cal_en 50
+
+* comparator clock, low as between calibrations
+Vcal_clk cal_clk_source 0  0
+Rcal_clk cal_clk_source cal_clk 50

@@ -8,7 +8,6 @@ compression: RF power staircase for input 1 dB compression
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/mixer.sp
 .include sources.sp
-.include clock.sp
 .include code_pins.sp
 
 .param f_rf=1.9e9
@@ -24,7 +23,10 @@ Rrf      rf_source rf 50
 
 * device under test
 Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
-+ code4 code3 code2 code1 code0 cal_en clk cmp mixer
++ code4 code3 code2 code1 code0 cal_en cal_clk cmp mixer
+
+* comparator output load, one standard-cell input
+Ccmp     cmp       0       5f
 
 .control
 set num_threads=1

@@ -9,7 +9,6 @@ noise_state: output noise at IF with the switches frozen
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/mixer.sp
 .include sources.sp
-.include clock.sp
 .include code_pins.sp
 
 .param lo_on=0
@@ -28,7 +27,10 @@ Lfeed_n  feed_n xdut.xcore.xsw.gate_n 1
 
 * device under test
 Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
-+ code4 code3 code2 code1 code0 cal_en clk cmp mixer
++ code4 code3 code2 code1 code0 cal_en cal_clk cmp mixer
+
+* comparator output load, one standard-cell input
+Ccmp     cmp       0       5f
 
 .noise v(if_p,if_n) Vrf lin 3 90meg 110meg 1
 

@@ -6,7 +6,6 @@ pins: conversion gain with the code on pins
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/mixer.sp
 .include sources.sp
-.include clock.sp
 .include rf_port.sp
 .include code_pins.sp
 
@@ -15,7 +14,10 @@ pins: conversion gain with the code on pins
 
 * device under test
 Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
-+ code4 code3 code2 code1 code0 cal_en clk cmp mixer
++ code4 code3 code2 code1 code0 cal_en cal_clk cmp mixer
+
+* comparator output load, one standard-cell input
+Ccmp     cmp       0       5f
 
 .control
 set num_threads=1

@@ -6,13 +6,15 @@ power: active supply power with LO and RF running
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/mixer.sp
 .include sources.sp
-.include clock.sp
 .include rf_port.sp
 .include code_pins.sp
 
 * device under test
 Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
-+ code4 code3 code2 code1 code0 cal_en clk cmp mixer
++ code4 code3 code2 code1 code0 cal_en cal_clk cmp mixer
+
+* comparator output load, one standard-cell input
+Ccmp     cmp       0       5f
 
 * supply current over two IF periods
 * IBIAS flows from vdd through the DAC diode, so it is inside idd.

@@ -17,11 +17,11 @@ powerdown: supply current with enable low and the clock running
 
 * device under test
 Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
-+ code4 code3 code2 code1 code0 cal_en clk cmp mixer
++ code4 code3 code2 code1 code0 cal_en cal_clk cmp mixer
 
 * calibration controller, kit cells
 Xctl vdd 0 clk rst_n en cal_start cmp code4 code3 code2 code1 code0 cal_en cal_done
-+ calibration_controller_cells
++ cal_clk calibration_controller_cells
 
 * reset, then idle
 Vrst     rst_source   0 PWL(0 0 110n 0 110.5n {vdd})

@@ -2,13 +2,14 @@ replica_drop: replica load drop at the code on pins
 * ==============================================================================
 * replica_drop.sp : replica load drop at the code on pins
 * ==============================================================================
-* cal_en is held high on its pin, so the replica, the divider and the
-* comparator run as in the last cycles of a calibration.
+* cal_en is held high on its pin, so the replica and the divider run as in
+* the last cycles of a calibration. cal_clk is held low, so the comparator
+* fires once and then keeps its input switches open, and the drop is read
+* without its kickback.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/mixer.sp
 .include sources.sp
-.include clock.sp
 .include rf_port.sp
 .include code_pins.sp
 
@@ -22,7 +23,10 @@ replica_drop: replica load drop at the code on pins
 
 * device under test
 Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
-+ code4 code3 code2 code1 code0 cal_en clk cmp mixer
++ code4 code3 code2 code1 code0 cal_en cal_clk cmp mixer
+
+* comparator output load, one standard-cell input
+Ccmp     cmp       0       5f
 
 .meas tran drop_mv avg par('1000*(v(vdd)-v(xdut.rep))') from=150n to=250n
 .meas tran tap_mv  avg par('1000*(v(vdd)-v(xdut.tap))') from=150n to=250n

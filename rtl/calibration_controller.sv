@@ -10,7 +10,8 @@ module calibration_controller (
     input  logic       cmp,
     output logic [4:0] code,
     output logic       cal_en,
-    output logic       cal_done
+    output logic       cal_done,
+    output logic       cal_clk
 );
 
     localparam logic [4:0] CODE_RESET  = 5'd16;
@@ -98,5 +99,11 @@ module calibration_controller (
     assign code     = running ? trial : stored;
     assign cal_en   = running;
     assign cal_done = valid & ~running;
+
+    // The comparator runs on cal_clk and fires on its falling edges. The last
+    // decision, read on the edge at step 23, fires half a period before it,
+    // and the gate stays open until the commit edge. Between runs cal_clk is
+    // held low.
+    assign cal_clk = gated_clk;
 
 endmodule

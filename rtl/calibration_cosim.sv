@@ -8,7 +8,7 @@
 // so the bit order below is the node order of the instance.
 module calibration_cosim (
     input  logic [4:0] digital_in,   // clk rst_n en cal_start cmp
-    output logic [6:0] digital_out   // code[4:0] cal_en cal_done
+    output logic [7:0] digital_out   // code[4:0] cal_en cal_done cal_clk
 );
 
     calibration_controller controller (
@@ -17,9 +17,10 @@ module calibration_cosim (
         .en        (digital_in[2]),
         .cal_start (digital_in[1]),
         .cmp       (digital_in[0]),
-        .code      (digital_out[6:2]),
-        .cal_en    (digital_out[1]),
-        .cal_done  (digital_out[0])
+        .code      (digital_out[7:3]),
+        .cal_en    (digital_out[2]),
+        .cal_done  (digital_out[1]),
+        .cal_clk   (digital_out[0])
     );
 
 endmodule

@@ -15,7 +15,7 @@ KIT_LIBERTY = $(SKY130_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_DEFINES = -DFUNCTIONAL -DUNIT_DELAY=
 
 CONTROLLER_RTL   = rtl/calibration_controller.sv
-CONTROLLER_PORTS = vdd vss clk rst_n en cal_start cmp code4 code3 code2 code1 code0 cal_en cal_done
+CONTROLLER_PORTS = vdd vss clk rst_n en cal_start cmp code4 code3 code2 code1 code0 cal_en cal_done cal_clk
 
 LOGIC_COSIM    = build/cosim/calibration_cosim.vvp
 LOGIC_NETLIST  = build/synth/calibration_controller.v

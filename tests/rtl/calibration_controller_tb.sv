@@ -19,6 +19,7 @@ module calibration_controller_tb;
     logic [4:0] code;
     logic       cal_en;
     logic       cal_done;
+    logic       cal_clk;
 
     calibration_controller dut (
         .clk       (clk),
@@ -28,7 +29,8 @@ module calibration_controller_tb;
         .cmp       (cmp),
         .code      (code),
         .cal_en    (cal_en),
-        .cal_done  (cal_done)
+        .cal_done  (cal_done),
+        .cal_clk   (cal_clk)
     );
 
     always #(PERIOD / 2.0) clk = ~clk;
@@ -36,16 +38,17 @@ module calibration_controller_tb;
     // -------------------------------------------------------------------------
     // Comparator stand-in
     // -------------------------------------------------------------------------
-    // Fires on every falling edge while cal_en is high. A decision taken less
-    // than 3 cycles after the code or cal_en last moved is inverted, so a
-    // controller that reads too early ends on the wrong code.
+    // Fires on every falling edge of cal_clk while cal_en is high, as the
+    // StrongARM does. A decision taken less than 3 cycles after the code or
+    // cal_en last moved is inverted, so a controller that reads too early, or
+    // a gate that closes before the last decision, ends on the wrong code.
 
     integer  target      = 0;
     realtime settle_from = 0.0;
 
     always @(code or cal_en) settle_from = $realtime;
 
-    always @(negedge clk) begin
+    always @(negedge cal_clk) begin
         if (!cal_en) begin
             cmp <= 1'b0;
         end else if ($realtime - settle_from >= 3.0 * PERIOD) begin
@@ -59,17 +62,34 @@ module calibration_controller_tb;
     // Monitors
     // -------------------------------------------------------------------------
     // The stored code is checked on every falling edge outside a run, and the
-    // gated clock edges are counted at the clock gate output.
+    // edges of cal_clk are counted. cal_clk must be low while clk is low, and
+    // may be high after a rising edge only if cal_en was high before it or is
+    // high after it, so only the edges from start to commit reach the
+    // comparator.
 
     logic [4:0] expected_stored = 5'd16;
     integer     stored_errors   = 0;
     integer     gated_edges     = 0;
+    integer     clock_errors    = 0;
+    logic       run_before      = 1'b0;
 
     always @(negedge clk)
         if (rst_n && cal_en === 1'b0 && code !== expected_stored)
             stored_errors = stored_errors + 1;
 
-    always @(posedge dut.clock_gate.GCLK) gated_edges = gated_edges + 1;
+    always @(posedge cal_clk) gated_edges = gated_edges + 1;
+
+    always @(negedge clk) begin
+        #1;
+        run_before = (cal_en === 1'b1);
+        if (cal_clk !== 1'b0) clock_errors = clock_errors + 1;
+    end
+
+    always @(posedge clk) begin
+        #1;
+        if (!run_before && cal_en !== 1'b1 && cal_clk !== 1'b0)
+            clock_errors = clock_errors + 1;
+    end
 
     // -------------------------------------------------------------------------
     // Bookkeeping
@@ -80,12 +100,14 @@ module calibration_controller_tb;
     integer unknown_outputs = 0;
     integer case_errors     = 0;
     integer stored_mark     = 0;
+    integer clock_mark      = 0;
     string  case_notes      = "";
 
     task automatic begin_case;
         case_errors = 0;
         case_notes  = "";
         stored_mark = stored_errors;
+        clock_mark  = clock_errors;
     endtask
 
     task automatic check(input bit condition, input string what);
@@ -98,6 +120,8 @@ module calibration_controller_tb;
     task automatic end_case(input string name, input string detail);
         if (stored_errors != stored_mark)
             check(1'b0, $sformatf("stored_code_moved(%0d)", stored_errors - stored_mark));
+        if (clock_errors != clock_mark)
+            check(1'b0, $sformatf("cal_clk_outside_run(%0d)", clock_errors - clock_mark));
         if (case_errors == 0) begin
             passed = passed + 1;
             $display("PASS %-28s %s", name, detail);
@@ -109,7 +133,7 @@ module calibration_controller_tb;
 
     // A reduction XOR is used because Icarus mis-evaluates $isunknown on a
     // concatenation.
-    wire [6:0] output_bits   = {code, cal_en, cal_done};
+    wire [7:0] output_bits   = {code, cal_en, cal_done, cal_clk};
     wire       outputs_known = (^output_bits) !== 1'bx;
 
     // -------------------------------------------------------------------------
@@ -402,9 +426,10 @@ module calibration_controller_tb;
 
         // summary
         $display("unknown_outputs = %0d", unknown_outputs);
+        $display("clock_errors = %0d", clock_errors);
         $display("failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0 || unknown_outputs != 0)
+        if (failed != 0 || unknown_outputs != 0 || clock_errors != 0)
             $fatal(1, "calibration controller bench failed");
         $finish;
     end
