@@ -6,8 +6,10 @@
 
 .subckt transconductor vdd vss rf mirror gate tail en
 
-* mirror reference, 5.4/0.25 in 2 fingers of 2.7 um
-XMref mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.25 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96
+* mirror reference, three of M1's 2.08 um fingers
+* 3 fingers with two diode units in the DAC put the code range over the
+* corners and an IBIAS 10% either way, so M1 is 52/3 of M_ref.
+XMref mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=6.24 l=0.25 nf=3 ad=1.206 as=1.206 pd=9.48 ps=9.48
 
 * RF device, 52 fingers of 2.08 um
 * 108 um sets gm/Id near 9 at 2 mA, centring the gain window over corners.
