@@ -193,3 +193,76 @@ table below gives the minor ones.
 The reviewer also noted from the calibration logs that one ff_cold mismatch
 sample clips at code 31, where it would need about 33, and still lands at
 194 mV. The DAC range at ff_cold is about 3.5 sigma from the 160 mV limit.
+
+4 Review of the first release
+=============================
+
+The landed first release was read by a reviewer who had no part in it, with
+the netlists, the benches and the waveforms of a clean CI run and eleven
+short ngspice runs at single corners. The five serious findings below
+changed the plan for the second release. The minor points of the same
+review (the half-LSB trim bias, the comparator's mean offset, what the
+powerdown bench's kit cells leave out, the IBIAS compliance and the LO
+power tolerance in the pin table) are taken up with the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The DAC range is used up. ss transistors with low R and C at -40 C
+       and 1.62 V calibrate to code 31, codes 0 to 8 are never used, and the
+       code spreads 3.2 to 4.1 codes sigma under mismatch. The DAC gives 93 %
+       of nominal at ss_cold, because the diode's Vsd is 1.2 V and the
+       units' 0.36 V.
+     - serious
+     - DAC_FIX
+     - dac_headroom (codes 1 to 30, ten samples at every corner); the six
+       crossing runs of doc/crossings.md, two of them with IBIAS at 9 and
+       11 uA
+   * - 19
+     - The isolation row reads the solver's floor. The symmetric schematic
+       gives 125 to 145 dB, while 10 fF from one LO gate to M1's gate alone
+       gives 46 dB.
+     - serious
+     - Isolation is judged on the extracted core. A second bench runs with
+       lo_n 0.5 dB low and 5 degrees off, and a third with the LO off gives
+       the floor that each figure is read against. The extracted coupling
+       from the LO nets to M1's gate and rf is listed in the README.
+     - lo_rf_isolation and isolation_imbalanced on the extracted core at
+       every corner, isolation_floor
+   * - 20
+     - A clock harmonic falls on the IF: 5 x 20 MHz is 100 MHz, and the free
+       clock reached the comparator's input gate during reception. 1 fF from
+       the clock to if_p gave 25 uV at 100 MHz at tt.
+     - serious
+     - The comparator runs on the controller's gated clock cal_clk, which is
+       low outside calibration (doc/notes/clock-harmonic.md).
+     - the calibration and powerdown benches with the gated clock; the
+       controller testbench checks that cal_clk toggles only during a run
+   * - 21
+     - The planned extraction would hide the core's risks. The MIMs' bottom
+       plates sat on M1's gate and the switch gates, a poly strap along a
+       long comb reaches kilohms, and the benches probed an inner net that a
+       flat extraction renames.
+     - serious
+     - Bottom plates on the driven side (rf, lo_p, lo_n, ground), gate
+       fingers strapped in metal at both ends, M1's gate a labelled port of
+       the core.
+     - core_gain on the extracted core; conversion_gain and every other
+       transistor row on the extracted core
+   * - 22
+     - The replica leg sat outside the drawn core, though the calibration
+       rests on M1r matching M1 and R_rep matching Rc. A gradient of 2 mV
+       between M1 and M1r costs about 0.2 dB and random samples cannot show
+       it.
+     - serious
+     - The replica is part of mixer_core. M1r is seven of M1's 2.08 um
+       fingers in M1's row, and R_rep's four units sit in the array of the
+       Rc units, common-centroid with dummies.
+     - conversion_gain and gain_mismatch on the extracted core
