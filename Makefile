@@ -13,6 +13,7 @@ all: logic build/layout/mixer_core.gds
 
 include rtl/rules.mk
 include layout/rules.mk
+include crossings/rules.mk
 
 # ------------------------------------------------------------------------------
 # Main job

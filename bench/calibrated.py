@@ -39,6 +39,18 @@ def environment(name):
 SCHEMATIC_CORE = ["bias_dac", "transconductor", "switching_pair", "if_load", "replica", "mixer_core"]
 
 
+def corner_params(header):
+    """The corner's own .param lines, which the header gives after .temp."""
+    found, after_temp = [], False
+    for line in header.read_text().split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".temp":
+            after_temp = True
+        elif after_temp and words and words[0].lower() == ".param":
+            found.append(line)
+    return found
+
+
 def assemble(deck, params, conditions=None, schematic_core=False, text=None):
     """The deck's body on this run's models and cells, with params set last.
     conditions (temp, vdd) replace the corner's own, for drift runs. The core
@@ -52,6 +64,13 @@ def assemble(deck, params, conditions=None, schematic_core=False, text=None):
         body += [f'.include "{ROOT / "circuit" / f"{name}.sp"}"' for name in SCHEMATIC_CORE]
     if conditions:
         body += [f".temp {conditions[0]}", f".param vdd={conditions[1]}"]
+
+    # ngspice keeps the last definition of a parameter, so the corner's own
+    # (IBIAS among them) are set again after the deck's defaults. A drift
+    # run keeps its own supply.
+    restated = corner_params(Path(header))
+    if conditions:
+        restated = [line for line in restated if not re.match(r"(?i)\.param\s+vdd\s*=", line)]
     for line in lines[1:]:
         words = line.split()
         if words and words[0].lower() == ".lib":
@@ -62,6 +81,7 @@ def assemble(deck, params, conditions=None, schematic_core=False, text=None):
                 raise BenchError(f"{deck.name}: cannot find {words[1]}")
             line = f'.include "{target}"'
         if words and words[0].lower() == ".end":
+            body += restated
             body += [f".param {name}={value}" for name, value in params.items()]
         body.append(line)
     return "\n".join(body) + "\n"

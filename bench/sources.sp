@@ -14,10 +14,15 @@
 .param t_en=1n
 .param en_start=1
 
+* IBIAS, settable per corner
+* ngspice keeps the last definition, so this default yields to a corner's
+* ibias_dc only where the corner's parameters are restated after the deck.
+.param ibias_dc=10u
+
 * supply and references
 Vdd      vdd       0       {vdd}
 Vref     vdd       vref    1.2
-Ibias    ibias     0       PWL(0 {10u*en_start} {t_en} {10u*en_start} {t_en+0.5n} 10u)
+Ibias    ibias     0       PWL(0 {ibias_dc*en_start} {t_en} {ibias_dc*en_start} {t_en+0.5n} {ibias_dc})
 
 * LO ports, 180 degrees apart
 Vlop     lop_source 0      SIN(0 {lo_emf} {f_lo})

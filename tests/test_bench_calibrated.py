@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 def signoff_files(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
-    header.write_text(".temp 27\n.param vdd=1.8\n")
+    header.write_text(".param mismatch_factor=1\n.temp 27\n.param vdd=1.8\n.param ibias_dc=9e-06\n")
     netlist.write_text("* cells\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
@@ -66,6 +66,15 @@ def test_parameters_come_last_so_they_win(signoff_files):
 def test_drift_conditions_follow_the_header(signoff_files):
     lines = calibrated.assemble(ROOT / "bench" / "pins.sp", {}, (85, 1.62)).split("\n")
     assert lines[3:5] == [".temp 85", ".param vdd=1.62"]
+    assert ".param vdd=1.8" not in lines
+
+
+def test_corner_parameters_win_over_the_deck_defaults(signoff_files):
+    lines = calibrated.assemble(ROOT / "bench" / "pins.sp", {"code": 21}).split("\n")
+    default = max(number for number, line in enumerate(lines) if "sources.sp" in line)
+    assert default < lines.index(".param ibias_dc=9e-06") < lines.index(".param code=21")
+    assert lines.index(".param vdd=1.8") > default
+    assert ".param mismatch_factor=1" not in lines
 
 
 def test_drift_direction_by_process(monkeypatch):
