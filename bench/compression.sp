@@ -21,6 +21,9 @@ Brf      rf_source 0 V = sqrt(8*50*1e-3*pwr(10, (-30 + min(30, max(0, floor((tim
 +                       * sin(2*3.14159265358979*f_rf*time)
 Rrf      rf_source rf 50
 
+* KLU solves the extracted core about a fifth faster than the default solver.
+.option klu
+
 * device under test
 Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
 + code4 code3 code2 code1 code0 cal_en cal_clk cmp mixer

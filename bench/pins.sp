@@ -12,6 +12,9 @@ pins: conversion gain with the code on pins
 * The tone post commands in signoff/mixer.toml and noise_estimate.py read
 * pins.txt over 60 to 80 ns, so a shorter run must move them too.
 
+* KLU solves the extracted core about a fifth faster than the default solver.
+.option klu
+
 * device under test
 Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
 + code4 code3 code2 code1 code0 cal_en cal_clk cmp mixer
@@ -21,7 +24,9 @@ Ccmp     cmp       0       5f
 
 .control
 set num_threads=1
-tran 5p 80n 0 5p
+* 10 ps is 55 points an LO period; against 5 ps it moved the tt gain by
+* 0.01 dB on the extracted core
+tran 10p 80n 0 10p
 linearize v(if_p) v(if_n) v(xdut.gate)
 set wr_singlescale
 set wr_vecnames

@@ -15,6 +15,9 @@ powerdown: supply current with enable low and the clock running
 .param en_start=0
 .param t_en=1u
 
+* KLU solves the extracted core about a fifth faster than the default solver.
+.option klu
+
 * device under test
 Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
 + code4 code3 code2 code1 code0 cal_en cal_clk cmp mixer

@@ -21,6 +21,9 @@ replica_drop: replica load drop at the code on pins
 * reltol loses enough of their charge to flip decisions within 5 mV.
 .option reltol=1e-4
 
+* KLU solves the extracted core about a fifth faster than the default solver.
+.option klu
+
 * device under test
 Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
 + code4 code3 code2 code1 code0 cal_en cal_clk cmp mixer
