@@ -1,7 +1,7 @@
 * ==============================================================================
 * transconductor.sp : common-source RF stage on the bias mirror
 * ==============================================================================
-* M1 is the output device of a 1:20 mirror fed by the current DAC at mirror.
+* M1 is the output device of a 52:3 mirror fed by the current DAC at mirror.
 * RF reaches its gate through C_c, and R_b brings the bias from the mirror.
 
 .subckt transconductor vdd vss rf mirror gate tail en

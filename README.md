@@ -3,7 +3,7 @@
 umamixcal is a self-calibrating single-balanced downconversion mixer for the
 1.9 GHz burst receiver of a low-power SKY130 radio. RF at 1.9 GHz is mixed
 with an LO at 1.8 GHz to an IF of 100 MHz. A common-source transconductor M1,
-biased as the output device of a 1:20 mirror, feeds an nfet switching pair
+biased as the output device of a 52:3 mirror, feeds an nfet switching pair
 whose drains are loaded by res_high_po resistors Rc and MIM filters.
 
 The gain follows G = (2/pi) gm (Rc || rDS || 1/sC). Calibration holds the
@@ -105,8 +105,8 @@ pending list.
 ### 2.1 Pins
 
 The analog level circuit/mixer.sp has the pins below. The controller sits
-beside it in the benches, co-simulated or as kit cells, and drives code and
-cal_en.
+beside it in the benches, co-simulated or as kit cells, and drives code,
+cal_en and cal_clk.
 
 | pin | direction | use |
 |---|---|---|
@@ -114,19 +114,24 @@ cal_en.
 | rf | in | 50 ohm port, terminated on chip, AC coupled to M1 |
 | lo_p, lo_n | in | 50 ohm sources of 0 dBm each, 180 degrees apart, not terminated |
 | if_p, if_n | out | DC near VDD - 0.2 V, into 1 pF to ground and 2 kohm per side |
-| ibias | in | 10 uA sunk by the chip's bias block while en is high |
+| ibias | in | 10 uA within 10 %, sunk by the chip's bias block while en is high; the pin sits 0.29 V above vss at the lowest (ss_cold, 11 uA), which the sink must allow |
 | vref | in | 1.2 V below VDD, read only during calibration |
 | en | in | high: active. Low: mirror, DAC, switches, dividers and replica off |
 | code4..code0 | in | DAC code from the controller |
-| cal_en | in | replica, divider and comparator clock on (with en) |
-| clk | in | 20 MHz; the comparator fires on its falling edge |
+| cal_en | in | replica, divider and comparator on (with en) |
+| cal_clk | in | the controller's gated 20 MHz clock, low outside calibration; the comparator fires on its falling edge |
 | cmp | out | high when the replica drop exceeds the tap, valid at the next rising edge |
 
-The controller (rtl/calibration_controller.sv) adds rst_n, cal_start and
-cal_done. cal_start acts on its rising edge and must be launched from a flop
-on clk, because it reaches the clock gate without a synchronizer. An abort
-needs en low for at least one clock period. cal_done falls when a run starts,
-rises at commit and returns to its old value when a run is aborted.
+Calibration absorbs an IBIAS anywhere in 9 to 11 uA with every mismatch
+sample off both rails of the code, as the crossing runs show (doc/crossings.md).
+
+The controller (rtl/calibration_controller.sv) adds clk, rst_n, cal_start
+and cal_done. The free-running clk reaches only the controller's clock gate
+and its cal_start flop, because its fifth harmonic falls on the 100 MHz IF.
+cal_start acts on its rising edge and must be launched from a flop on clk,
+because it reaches the clock gate without a synchronizer. An abort needs en
+low for at least one clock period. cal_done falls when a run starts, rises
+at commit and returns to its old value when a run is aborted.
 
 ## 3 Run time
 
@@ -143,9 +148,11 @@ wall-clock times of runs that shared the machine, read from the run folders.
 | folder | contents |
 |---|---|
 | circuit | one hand-written subcircuit a leaf block, mixer_core.sp and mixer.sp |
+| layout | mixer_core.py, the klayout.db script that draws the core |
 | bench | ngspice decks and the two bench scripts (calibrated.py, noise_estimate.py) |
 | analysis | tone, compression, intercept, noise and settling measurements |
 | rtl, synth | the calibration controller, its co-simulation wrapper and synthesis |
-| signoff | the locked limits, the configuration and the pending list |
-| doc | the design review table and the design-failure notes |
-| tests | the project's own tests and their cases |
+| signoff | the locked limits, the two configurations and the pending list |
+| crossings | the crossing corners, run by `make crossings` outside CI |
+| doc | the design review table, the crossing runs, the layout plot and the design-failure notes |
+| tests | the project's own tests, their cases and the planted faults |
