@@ -179,8 +179,8 @@ table below gives the minor ones.
        corners but misses by 2.7 to 3.7 % at the fast corners, half of it
        from the 2.9 um fingers of M1r against 2.7 um in M1.
      - minor
-     - Open. M1r can be built from M1's finger with the 7.4 % taken in
-       R_rep when the core is drawn.
+     - M1r is now seven of M1's 2.08 um fingers in M1's row (finding 22),
+       which is M1/8 plus 7.7 %.
      - conversion_gain and gain_mismatch at every corner
    * - 17
      - A note said that the calibration decks run at the default reltol, and
@@ -221,7 +221,10 @@ power tolerance in the pin table) are taken up with the datasheet.
        of nominal at ss_cold, because the diode's Vsd is 1.2 V and the
        units' 0.36 V.
      - serious
-     - DAC_FIX
+     - Units of 2.5/1 (2 diode, 12 base, 1 to 16 binary) at 5 uA each, the
+       diode's drain behind a copy of the steering switches so that its Vsd
+       matches the units', and M_ref of three of M1's fingers. The code now
+       spreads about 1.3 codes sigma (doc/notes/dac-range.md).
      - dac_headroom (codes 1 to 30, ten samples at every corner); the six
        crossing runs of doc/crossings.md, two of them with IBIAS at 9 and
        11 uA

@@ -34,52 +34,127 @@ calibration and draws under 1 uA while it sleeps.
 
 ## 1 Results
 
-The figures below come from the CI runs of 2026-12-25 on clean clones
-(`bash .ci/run`, which ends with `signoff run -j 8 signoff/mixer.toml`; its
-build/signoff/mixer/report.json and spec/table.md, the same in every run). Every
-figure is a transistor-level schematic simulation with junction areas and
-estimated wire loads. No layout has been drawn, so nothing is extracted yet.
-The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C,
-high R and C) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low R and C).
+The figures below come from one CI run of 2026-12-25 on a clean clone of
+commit 48f2419 (`bash .ci/run` with an empty HOME, which ends with `signoff
+run -j 8` on signoff/mixer.toml and signoff/mixer_core.toml), read from
+build/signoff/mixer/spec/values.csv and build/signoff/mixer_core/spec/values.csv.
+Later commits changed only documents and the wording of a pending reason.
+Every figure is a transistor-level
+simulation. The core (bias DAC, transconductor, switching pair, IF loads and
+replica) is the netlist extracted from its layout, with capacitance only,
+and the blocks still schematic (lo_bias, reference divider, comparator, RF
+termination) carry junction areas and estimated wire loads. The corners are
+tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high R and C)
+and ff_cold and ff_hot (1.98 V, -40 and 85 C, low R and C).
 
 The rows of the specification are given first.
 
 | row | limit | least | greatest | worst at | source |
 |---|---|---|---|---|---|
-| conversion_gain (calibrated) | 3 to 9 dB | 5.23 dB | 7.29 dB | ss_cold | schematic, every corner |
-| function_typical (code 16 on pins) | 3 to 9 dB | 5.97 dB | 5.97 dB | tt | schematic |
-| input_p1db | at least -15 dBm | -5.44 dBm | -2.39 dBm | ss_cold | schematic, every corner |
-| lo_rf_isolation | at least 30 dB | 125.5 dB | 144.7 dB | ss_hot | schematic, every corner |
-| active_power | at most 9 mW | 3.85 mW | 3.85 mW | tt | schematic |
-| powerdown_current | at most 10 uA | 0.93 uA | 0.93 uA | ff_hot | schematic, controller as kit cells |
-| wake_time | at most 200 ns | 50 ns | 70 ns | ss_cold | schematic, every corner |
-| cal_cycles | at most 40 | 25 | 25 | every sample | schematic with the co-simulated controller, 10 mismatch samples a corner |
-| cal_drop | 160 to 240 mV | 190.9 mV | 200.8 mV | ff_cold | schematic with the co-simulated controller, 10 mismatch samples a corner |
-| iip3 (stretch) | at least -6 dBm | 3.32 dBm | 3.32 dBm | tt | schematic |
-| noise_figure (stretch, estimate) | at most 14 dB | 15.1 dB | 19.0 dB | ff_hot | estimate from frozen-state .noise, every corner |
+| conversion_gain (calibrated) | 3 to 9 dB | 4.47 dB | 6.70 dB | ss_hot | extracted core, every corner |
+| function_typical (code 16 on pins) | 3 to 9 dB | 6.44 dB | 6.44 dB | tt | extracted core |
+| input_p1db | at least -15 dBm | -5.56 dBm | -2.91 dBm | ss_cold | extracted core, every corner |
+| lo_rf_isolation | at least 30 dB | 99.6 dB | 110.3 dB | ss_hot | extracted core, every corner |
+| active_power | at most 9 mW | 3.89 mW | 3.89 mW | tt | extracted core |
+| powerdown_current | at most 10 uA | 0.89 uA | 0.89 uA | ff_hot | extracted core, controller as kit cells |
+| wake_time | at most 200 ns | 98 ns | 118 ns | ss_cold | extracted core, every corner |
+| cal_cycles | at most 40 | 25 | 25 | every sample | extracted core with the co-simulated controller, 10 mismatch samples a corner |
+| cal_drop | 160 to 240 mV | 191.4 mV | 200.7 mV | ff_hot | extracted core with the co-simulated controller, 10 mismatch samples a corner |
+| iip3 (stretch) | at least -6 dBm | 2.64 dBm | 2.64 dBm | tt | extracted core |
+| noise_figure (stretch, estimate) | at most 14 dB | 15.2 dB | 19.0 dB | ff_hot | estimate from frozen-state .noise on the core's schematic, every corner |
 
-The project adds rows of its own for the cases of the second review and for
-the comparator.
+The project adds rows of its own for the cases of the reviews, for the core
+alone and for the comparator.
 
 | row | limit | least | greatest | worst at | source |
 |---|---|---|---|---|---|
-| kept_code_gain | 3 to 9 dB | 5.26 dB | 7.24 dB | ff_cold | schematic, calibrated at one end of temperature and supply and measured at the other |
-| gain_mismatch | 3 to 9 dB | 5.12 dB | 7.43 dB | ff_cold | schematic, 10 mismatch samples at ss_hot and ff_cold |
+| core_gain (code 16 on pins, no calibration) | 3 to 9 dB | 5.37 dB | 7.73 dB | ff_hot | extracted core alone, every corner |
+| kept_code_gain | 3 to 9 dB | 4.47 dB | 6.70 dB | ss_hot | extracted core, calibrated at one end of temperature and supply and measured at the other |
+| gain_mismatch | 3 to 9 dB | 4.18 dB | 7.15 dB | ss_hot | extracted core, 10 mismatch samples at ss_hot and ff_cold |
+| dac_headroom | code 1 to 30 | 7 | 16 | ss_hot | extracted core, 10 mismatch samples a corner |
+| isolation_imbalanced | at least 30 dB | 64.1 dB | 64.7 dB | ss_hot | extracted core, lo_n 0.5 dB low and 5 degrees off, every corner |
+| isolation_floor | at least 50 dB | 306.6 dB | 314.1 dB | ss_hot | extracted core with the LO off, every corner |
 | comparator_trip | -3 to 3 mV | 0 mV | 0 mV | tt | schematic, resolution 0.25 mV |
 | comparator_offset | at most 8 mV at 3 sigma | 4.58 mV | 4.58 mV | tt | schematic, 10 mismatch samples |
 
-The LO-to-RF isolation of the schematic is that of a perfectly symmetric
-pair, so it says little until the extracted core is simulated. The noise
-figure is an estimate, because ngspice has no periodic noise analysis. It
-averages sixteen frozen states of the LO period and weights the generators
-ahead of the switches as they act at RF. The kept code holds the gain window
-over the whole temperature and supply range, so no recalibration is needed
-for drift alone.
+In the same run signoff/mixer_core.toml ended SIGNOFF PASS, with zero DRC
+errors in KLayout's deck and Magic's rules and an LVS match, and
+signoff/mixer.toml ended SIGNOFF OPEN with every failure on the pending
+list. Both planted faults were caught. The swapped comparator inputs drive
+the trim to a rail and fail conversion_gain, and a load unit's supply end
+moved onto the replica string fails LVS.
+
+The isolation figures are read against the 1.8 GHz level at rf in a run
+with the LO off at the same corner, given below in dB under 0 dBm. Every
+figure is far more than 20 dB inside its floor, so none of them is the
+floor. The layout puts under 0.03 fF between the LO side and M1's gate
+(section 1.1). The runs do not separate the paths of the remaining 100 dB
+residue. The imbalanced LO gives about 64 dB, close to the 65 dB that the
+review calculated.
+
+| corner | lo_rf_isolation | isolation_imbalanced | floor, LO off |
+|---|---|---|---|
+| tt | 104.1 dB | 64.3 dB | 311.0 dB |
+| ss_cold | 102.5 dB | 64.1 dB | 310.8 dB |
+| ss_hot | 99.6 dB | 64.1 dB | 306.6 dB |
+| ff_cold | 110.3 dB | 64.7 dB | 310.2 dB |
+| ff_hot | 105.8 dB | 64.6 dB | 314.1 dB |
+
+Note that with the LO off nothing in the circuit moves at 1.8 GHz, so this
+floor does not contain the solver's own error with the LO running.
+
+The drift bench calibrated the slow part at -40 C and 1.98 V and the fast
+part at 85 C and 1.62 V. Both gave the same code as a calibration at the
+measuring corner (8 and 14). The LSB is 4 to 5 % of the current there, and
+the drop at code 16 moved by 1.4 % or less between the two ends, so kept_code_gain
+equals the calibrated gain at ss_hot and ff_cold. The noise figure is an
+estimate, because ngspice has no periodic noise analysis. It averages
+sixteen frozen states of the LO period and weights the generators ahead of
+the switches as they act at RF, on the core's schematic, because it reads
+noise by device and probes the switch gates.
+
+At the six crossings of the ranges, recorded in doc/crossings.md on the
+extracted core, every sample's code stays within 3 to 23 and its drop within
+185.8 to 200.2 mV, and the gain is 3.94 to 7.44 dB (worst with ss
+transistors, low R and C, 85 C and 1.62 V).
 
 The rows model_agreement, logic_bench, logic_reset, route_violations,
 setup_slack and hold_slack have no bench yet, because the real-number model
 and the routed controller are later work. They and every unbuilt part stand
 in signoff/pending, which CI prints.
+
+### 1.1 Drawn core
+
+The core (mixer_core: bias DAC, transconductor, switching pair, IF loads and
+replica leg) is drawn by layout/mixer_core.py with klayout.db and measures
+137.3 by 152.8 um with its met4 supply rings. Its matched groups are placed
+as follows.
+
+| group | arrangement |
+|---|---|
+| M1 and M1r | one row of 2.08/0.25 fingers: 2 dummies, 26 of M1, the 7 of M1r, 26 of M1, 2 dummies |
+| M2, M3 | two-finger units in ABBA order on each side of M2r's 10 fingers, over M1r, with dummies on the tail |
+| Rc and R_rep | one row of equal Rc units: dummy, R_rep 4 and 3, Rcp, Rcn, R_rep 2 and 1, dummy |
+| DAC and M_ref | four rows of 12 pfet units around M_ref's row, every unit's point mirror in its own group |
+
+Every finger of the matched devices is contacted at both ends and the gate
+rails are joined in metal at both ends of each row. The LO nets run on the
+two outer sides, mirrored, with vss taps and met1 between them and the RF
+input at the bottom. The extracted capacitance from the LO nets and the
+switch gates to M1's gate and to rf is given below, read from
+build/extracted/mixer_core.spice (`signoff extract signoff/mixer_core.toml`)
+on the committed layout. The budget is 20 fF each.
+
+| from | to gate | to rf |
+|---|---|---|
+| lo_p | none extracted | none extracted |
+| lo_n | none extracted | none extracted |
+| switch gate gate_p | 0.026 fF | none extracted |
+| switch gate gate_n | 0.026 fF | none extracted |
+
+The largest capacitances on M1's gate are C_c's own fringe to rf (85 fF), vss
+(31 fF) and the mirror node (10 fF). A picture of the layout is in
+doc/layout.png.
 
 ## 2 Use
 
@@ -91,15 +166,19 @@ make test    # the project's own tests, then signoff run on every configuration
 ```
 
 `make` alone builds the co-simulated controller (Icarus), its synthesized
-netlist (Yosys on sky130_fd_sc_hd) and that netlist as SPICE of the kit's
-cells. One bench at one corner is run with
-`signoff sim signoff/mixer.toml BENCH --corner tt`.
+netlist (Yosys on sky130_fd_sc_hd), that netlist as SPICE of the kit's cells
+and the core's GDS (build/layout/mixer_core.gds). One bench at one corner is
+run with `signoff sim signoff/mixer.toml BENCH --corner tt`, on the
+extracted core, or on its schematic with `--schematic`. `make crossings` runs
+the calibration and gain benches at the six crossing corners and rewrites
+doc/crossings.md; it takes about 8 minutes on 8 cores and is not part of CI.
 
 The project needs these tools on the machine: ngspice 45 with d_cosim and
-Icarus support, Icarus Verilog 13, Yosys, Python 3 with numpy and pytest, the
-SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges
-every row of the specification. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
+Icarus support, Icarus Verilog 13, Yosys, KLayout with its Python module
+(`$PYTHON_EXE`), Magic and Netgen, Python 3 with numpy and pytest, the SKY130
+PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every
+row of the specification, runs DRC and LVS and extracts the core. Its last
+line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
 pending list.
 
 ### 2.1 Pins
@@ -114,7 +193,7 @@ cal_en and cal_clk.
 | rf | in | 50 ohm port, terminated on chip, AC coupled to M1 |
 | lo_p, lo_n | in | 50 ohm sources of 0 dBm each, 180 degrees apart, not terminated |
 | if_p, if_n | out | DC near VDD - 0.2 V, into 1 pF to ground and 2 kohm per side |
-| ibias | in | 10 uA within 10 %, sunk by the chip's bias block while en is high; the pin sits 0.29 V above vss at the lowest (ss_cold, 11 uA), which the sink must allow |
+| ibias | in | 10 uA within 10 %, sunk by the chip's bias block while en is high; the pin sits 0.29 V above vss at the lowest (ss_cold, 11 uA, on the schematic), which the sink must allow |
 | vref | in | 1.2 V below VDD, read only during calibration |
 | en | in | high: active. Low: mirror, DAC, switches, dividers and replica off |
 | code4..code0 | in | DAC code from the controller |
@@ -135,13 +214,16 @@ at commit and returns to its old value when a run is aborted.
 
 ## 3 Run time
 
-Three CI runs of 2026-12-25 on clean clones, with an empty HOME, took 610 s,
-703 s and 632 s on this 8-core machine, 598 s, 688 s and 619 s of it in the
-spec check. All three gave the figures of section 1, the last one on the
-final netlists. The longest single bench runs were the wake transient (165
-to 195 s with its calibration), the compression staircase (140 to 157 s) and
-the powerdown run with the controller as kit cells (145 s). These are
-wall-clock times of runs that shared the machine, read from the run folders.
+The CI run of section 1 took 24 min 3 s (1443 s) on this 8-core machine,
+with an empty HOME. Of that, the spec check of signoff/mixer.toml took
+1271 s and its planted fault 90 s, and signoff/mixer_core.toml took about
+90 s (DRC 11 s, LVS 3 s, extraction 3 s, the core bench 65 s). The longest
+single bench runs were the compression staircase (311 to 339 s with its
+calibration) and the wake transient (265 to 289 s with its calibration).
+The extracted core holds about three times the devices of its schematic,
+because every finger is a device of its own, so the long transients run at
+a 10 ps step with KLU. These are wall-clock times of runs that shared the
+machine, read from the run folders.
 
 ## 4 Layout of the repository
 
