@@ -161,7 +161,7 @@ doc/layout.png.
 Two commands build and check everything on a clean clone:
 
 ```
-make sim     # builds the controller, calibrates once at tt and prints the code and gain
+make sim     # builds the controller and the core, calibrates once at tt, prints the code and gain
 make test    # the project's own tests, then signoff run on every configuration
 ```
 
