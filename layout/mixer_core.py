@@ -542,6 +542,20 @@ def dac_plan():
     return grid
 
 
+def group_track(canvas, trunks, y1, risers):
+    """A group's met3 track between its two trunks, met2 risers (x, y1, y2)
+    from the drains up or down to it."""
+    yc = y1 + TRACK_H / 2
+    left, right = trunks
+    canvas.box("m3", left - 0.3, y1, right + 0.3, y1 + TRACK_H)
+    for xt in (left, right):
+        canvas.box("via3", xt - 0.1, yc - 0.1, xt + 0.1, yc + 0.1)
+    for xs, bottom, top in risers:
+        canvas.box("m2", xs - 0.13, min(bottom, yc), xs + 0.13, max(top, yc))
+        canvas.box("m2", xs - 0.185, y1, xs + 0.185, y1 + TRACK_H)
+        canvas.box("via2", xs - 0.1, yc - 0.1, xs + 0.1, yc + 0.1)
+
+
 def dac_block(layout, xc, y_top):
     canvas = Canvas(layout, "bias_dac")
     block = Row()
@@ -589,20 +603,10 @@ def dac_block(layout, xc, y_top):
     # tracks in every row, with the drains brought to them
     for row in rows:
         present = [net for net in nets if any(name == net for _, name, _ in row.regions)]
+        y0 = row.rails["top", "ibias"] - LEVEL_FIRST - DAC_UNIT_W
         for k, net in enumerate(present):
-            y1 = row.tap_bottom + 0.2 + k * TRACK_PITCH
-            yc = y1 + TRACK_H / 2
-            left, right = block.trunks[net]
-            canvas.box("m3", left - 0.3, y1, right + 0.3, y1 + TRACK_H)
-            for xt in (left, right):
-                canvas.box("via3", xt - 0.1, yc - 0.1, xt + 0.1, yc + 0.1)
-            for xs, name, _ in row.regions:
-                if name != net:
-                    continue
-                y0 = row.rails["top", "ibias"] - LEVEL_FIRST - DAC_UNIT_W
-                canvas.box("m2", xs - 0.13, min(y0, yc), xs + 0.13, max(y0 + DAC_UNIT_W, yc))
-                canvas.box("m2", xs - 0.185, y1, xs + 0.185, y1 + TRACK_H)
-                canvas.box("via2", xs - 0.1, yc - 0.1, xs + 0.1, yc + 0.1)
+            risers = [(xs, y0, y0 + DAC_UNIT_W) for xs, name, _ in row.regions if name == net]
+            group_track(canvas, block.trunks[net], row.tap_bottom + 0.2 + k * TRACK_PITCH, risers)
 
     # gate line: the rows' links joined on met2 down each side
     top_rail = rows[0].rails["top", "ibias"]
@@ -629,18 +633,10 @@ def dac_block(layout, xc, y_top):
                      up=set(nets), down={"mirror", "ibias"},
                      buses_down=[("mirror", 0.8), ("ibias", 0.4)])
     block.switch = switch
+    y0 = switch.rails["top", "local"] - LEVEL_FIRST
     for k, net in enumerate(nets):
-        y1 = switch.tap_top + 0.6 + k * TRACK_PITCH
-        yc = y1 + TRACK_H / 2
-        left, right = block.trunks[net]
-        canvas.box("m3", left - 0.3, y1, right + 0.3, y1 + TRACK_H)
-        for xt in (left, right):
-            canvas.box("via3", xt - 0.1, yc - 0.1, xt + 0.1, yc + 0.1)
-        for xs, name, _ in switch.regions:
-            if name == net:
-                canvas.box("m2", xs - 0.13, switch.rails["top", "local"] - LEVEL_FIRST, xs + 0.13, yc)
-                canvas.box("m2", xs - 0.185, y1, xs + 0.185, y1 + TRACK_H)
-                canvas.box("via2", xs - 0.1, yc - 0.1, xs + 0.1, yc + 0.1)
+        risers = [(xs, y0, y0) for xs, name, _ in switch.regions if name == net]
+        group_track(canvas, block.trunks[net], switch.tap_top + 0.6 + k * TRACK_PITCH, risers)
     top_trunk = rows[0].tap_top
     bottom_trunk = switch.tap_top + 0.6
     for left, right in block.trunks.values():
