@@ -38,8 +38,9 @@ The figures below come from one CI run of 2026-12-25 on a clean clone of
 commit 48f2419 (`bash .ci/run` with an empty HOME, which ends with `signoff
 run -j 8` on signoff/mixer.toml and signoff/mixer_core.toml), read from
 build/signoff/mixer/spec/values.csv and build/signoff/mixer_core/spec/values.csv.
-Later commits changed only documents and the wording of a pending reason.
-Every figure is a transistor-level
+A second CI run on a clean clone of commit 830d976, after documents, the
+wording of a pending reason and a layout script change that leaves the GDS
+geometry as it was, gave the same values in both files. Every figure is a transistor-level
 simulation. The core (bias DAC, transconductor, switching pair, IF loads and
 replica) is the netlist extracted from its layout, with capacitance only,
 and the blocks still schematic (lo_bias, reference divider, comparator, RF
@@ -214,8 +215,8 @@ at commit and returns to its old value when a run is aborted.
 
 ## 3 Run time
 
-The CI run of section 1 took 24 min 3 s (1443 s) on this 8-core machine,
-with an empty HOME. Of that, the spec check of signoff/mixer.toml took
+The two CI runs of section 1 took 24 min 3 s and 25 min 34 s on this 8-core
+machine, with an empty HOME. In the first, the spec check of signoff/mixer.toml took
 1271 s and its planted fault 90 s, and signoff/mixer_core.toml took about
 90 s (DRC 11 s, LVS 3 s, extraction 3 s, the core bench 65 s). The longest
 single bench runs were the compression staircase (311 to 339 s with its
