@@ -3,7 +3,7 @@
 # ==============================================================================
 
 CROSSINGS      := crossings/mixer_crossings.toml
-CROSSINGS_JOBS ?= 2
+CROSSINGS_JOBS ?= $(JOBS)
 
 .PHONY: crossings
 
