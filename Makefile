@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sim test test-own signoff clean
 
-all: flow logic model build/layout/mixer_core.gds
+all: flow logic model build/layout/mixer_core.gds build/layout/mixer.gds
 
 include flow/rules.mk
 include rtl/rules.mk

@@ -5,6 +5,7 @@
 window of whole periods, where the tone falls on an exact DFT bin.
 """
 
+import cmath
 import math
 import sys
 
@@ -55,6 +56,15 @@ def tone(waveform, signal, frequency, start, stop):
 
     values = waveform.signal(signal) if isinstance(signal, str) else np.asarray(signal)
     return correlate(waveform.scale[samples], values[samples], frequency)
+
+
+def tone_ratio(waveform, signal, reference, frequency, start, stop):
+    """Complex ratio of two signals' tones at one frequency, phase included."""
+    amplitude, phase = tone(waveform, signal, frequency, start, stop)
+    reference_amplitude, reference_phase = tone(waveform, reference, frequency, start, stop)
+    if not reference_amplitude > 0:
+        raise AnalysisError("reference tone is zero")
+    return amplitude / reference_amplitude * cmath.exp(1j * (phase - reference_phase))
 
 
 def gain_db(amplitude, reference):

@@ -5,7 +5,6 @@ calibrate: one calibration with the controller co-simulated
 * LO and RF are parked at their DC bias, as at the start of a burst.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../circuit/mixer.sp
 .include sources.sp
 .include clock.sp
 .include rf_port.sp

@@ -34,9 +34,10 @@ def environment(name):
 # Deck assembly
 # ------------------------------------------------------------------------------
 
-# The drawn core's schematic, for benches that read noise by device or probe
-# its inner nets, which the flat extraction renames.
-SCHEMATIC_CORE = ["bias_dac", "transconductor", "switching_pair", "if_load", "replica", "mixer_core"]
+# The drawn level's schematics, for benches that read noise by device or probe
+# inner nets, which the flat extraction renames.
+SCHEMATIC_LEVEL = ["bias_dac", "transconductor", "switching_pair", "if_load", "replica", "mixer_core",
+                   "lo_bias", "reference_divider", "strongarm", "port_termination", "mixer"]
 
 
 def corner_params(header):
@@ -51,18 +52,18 @@ def corner_params(header):
     return found
 
 
-def assemble(deck, params, conditions=None, schematic_core=False, text=None, schematic_blocks=()):
+def assemble(deck, params, conditions=None, schematic_level=False, text=None, schematic_blocks=()):
     """The deck's body on this run's models and cells, with params set last.
-    conditions (temp, vdd) replace the corner's own, for drift runs. The core
-    comes from the run's netlist, extracted, unless schematic_core is set.
+    conditions (temp, vdd) replace the corner's own, for drift runs. The level
+    comes from the run's netlist, extracted, unless schematic_level is set.
     schematic_blocks adds the schematics of blocks that a deck wires itself.
     text, when given, stands for the deck's own text."""
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     lines = (deck.read_text() if text is None else text).split("\n")
     body = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
-    if schematic_core:
-        body += [f'.include "{ROOT / "circuit" / f"{name}.sp"}"' for name in SCHEMATIC_CORE]
+    if schematic_level:
+        body += [f'.include "{ROOT / "circuit" / f"{name}.sp"}"' for name in SCHEMATIC_LEVEL]
     body += [f'.include "{ROOT / "circuit" / f"{name}.sp"}"' for name in schematic_blocks]
     if conditions:
         body += [f".temp {conditions[0]}", f".param vdd={conditions[1]}"]
@@ -89,10 +90,10 @@ def assemble(deck, params, conditions=None, schematic_core=False, text=None, sch
     return "\n".join(body) + "\n"
 
 
-def simulate(deck, params, folder, conditions=None, schematic_core=False, text=None, schematic_blocks=()):
+def simulate(deck, params, folder, conditions=None, schematic_level=False, text=None, schematic_blocks=()):
     """Run one deck in the folder and return its log; any ngspice error raises."""
     target = folder / deck.name
-    target.write_text(assemble(deck, params, conditions, schematic_core, text, schematic_blocks))
+    target.write_text(assemble(deck, params, conditions, schematic_level, text, schematic_blocks))
     log = target.with_suffix(".log")
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", target.name], cwd=folder, stdout=stream,
@@ -139,6 +140,22 @@ def calibrate(folder, deck=ROOT / "bench" / "calibrate.sp", conditions=None):
 
 
 # ------------------------------------------------------------------------------
+# Replica tracking
+# ------------------------------------------------------------------------------
+# The replica's drop is read with cal_en held and the LO parked, as the
+# calibration saw it, and the main drop with the LO and RF running.
+
+REPLICA_DECK = ROOT / "bench" / "replica_drop.sp"
+
+
+def tracking_pct(main_drop, replica_drop):
+    """How far the main drop sits from the replica's, in percent of the latter."""
+    if not (replica_drop > 0 and main_drop > 0):
+        raise BenchError(f"drops of {main_drop} and {replica_drop} mV cannot be compared")
+    return 100.0 * (main_drop - replica_drop) / replica_drop
+
+
+# ------------------------------------------------------------------------------
 # Drift
 # ------------------------------------------------------------------------------
 # The code is kept through power-down while temperature and supply move. A
@@ -172,6 +189,9 @@ def main():
     parser.add_argument("--figures", default="", help="comma-separated measures of the measuring deck to print")
     parser.add_argument("--drift", action="store_true",
                         help="calibrate at one end of temperature and supply, measure at the other")
+    parser.add_argument("--tracking", action="store_true",
+                        help="also read the replica's drop at the stored code and print how far the measuring "
+                             "deck's main_drop_mv sits from it")
     arguments = parser.parse_args()
     folder = Path(environment("SIGNOFF_DIR"))
 
@@ -188,6 +208,16 @@ def main():
         if name not in measured:
             raise BenchError(f"the measuring deck printed no {name}")
         print(f"{name} = {measured[name]:.6g}")
+
+    if arguments.tracking:
+        if "main_drop_mv" not in measured:
+            raise BenchError("the measuring deck printed no main_drop_mv")
+        replica = figures(simulate(REPLICA_DECK, {"code": code}, folder, measure_at))
+        if "drop_mv" not in replica:
+            raise BenchError(f"{REPLICA_DECK.name} printed no drop_mv")
+        print(f"main_drop_mv = {measured['main_drop_mv']:.6g}")
+        print(f"replica_drop_mv = {replica['drop_mv']:.6g}")
+        print(f"tracking_pct = {tracking_pct(measured['main_drop_mv'], replica['drop_mv']):.6g}")
 
     if arguments.post:
         done = subprocess.run(arguments.post, shell=True, cwd=folder, capture_output=True, text=True,

@@ -20,5 +20,7 @@ Vcal_en  cal_en_source 0   {vdd*cal_en_level}
 Rcal_en  cal_en_source cal_en 50
 
 * comparator clock, low as between calibrations
-Vcal_clk cal_clk_source 0  0
+* cal_clk_on=1 runs it at 20 MHz with 0.5 ns edges, falling at 25 ns.
+.param cal_clk_on=0
+Vcal_clk cal_clk_source 0  PULSE(0 {vdd*cal_clk_on} 0 0.5n 0.5n 24.5n 50n)
 Rcal_clk cal_clk_source cal_clk 50

@@ -6,7 +6,6 @@ compression: RF power staircase for input 1 dB compression
 * transient. Each step is measured over its last 20 ns.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../circuit/mixer.sp
 .include sources.sp
 .include code_pins.sp
 

@@ -6,7 +6,6 @@ isolation: LO leakage to the RF port
 * the 50 ohm port.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../circuit/mixer.sp
 .include sources.sp
 .include rf_port.sp
 .include code_pins.sp

@@ -2,12 +2,13 @@ lo_drive: switch gate swing at the LO drive
 * ==============================================================================
 * lo_drive.sp : switch gate swing at the LO drive
 * ==============================================================================
-* The pair's schematic with lo_bias and the LO ports, its tail an ideal
+* The schematics of the pair and lo_bias with the LO ports, its tail an ideal
 * current and its drains held at their running level. The peak gate voltage
 * against vss is what the LO drive must keep within the devices' rating.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/switching_pair.sp
+.include ../circuit/lo_bias.sp
 .include sources.sp
 
 .param i_tail=2m

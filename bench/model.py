@@ -22,9 +22,11 @@ from analysis.waveform import AnalysisError, read  # noqa: E402
 BENCH = ROOT / "bench"
 MODEL = ROOT / "build" / "model" / "mixer_model_tb.vvp"
 
-# The drawn core's blocks, from their schematics, for the runs that read M1
-# and the pair by name. The extracted core is flat and renumbers them.
-CORE_BLOCKS = ["bias_dac", "transconductor", "switching_pair", "if_load", "replica"]
+# The blocks that the block runs wire themselves, from their schematics,
+# because they read M1 and the pair by name and the extracted level is flat
+# and renumbers them. Only model_port.sp runs on the extracted level.
+BLOCKS = ["bias_dac", "transconductor", "switching_pair", "if_load", "replica", "port_termination", "lo_bias",
+          "reference_divider"]
 
 # IF load of the benches, per side of the differential
 LOAD_OHMS = 2e3
@@ -40,7 +42,7 @@ PAIR_RF_AMPS = 0.1e-3
 def run(deck, params, folder, names, blocks=False):
     """Named figures of one deck; a missing one is an error."""
     found = figures(simulate(BENCH / deck, params, folder,
-                             schematic_blocks=CORE_BLOCKS if blocks else ()))
+                             schematic_blocks=BLOCKS if blocks else ()))
     missing = [name for name in names if name not in found]
     if missing:
         raise BenchError(f"{deck} printed no {', '.join(missing)}")

@@ -7,7 +7,6 @@ model_port: IF port impedance of the core
 * the per-side differential impedance. The bench's own IF load is left off.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../circuit/mixer.sp
 .include code_pins.sp
 
 .param ibias_dc=10u

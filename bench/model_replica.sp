@@ -20,7 +20,7 @@ Vdac  dac_out mirror 0
 Xgm   vdd 0 rf mirror gate tail en transconductor
 Xsw   tail if_p if_n lo_p lo_n lo_bias 0 switching_pair
 Xload vdd if_p if_n 0 if_load
-Xrep  vdd 0 mirror lo_bias rep en cal_en replica
+Xrep  vdd 0 mirror rep en cal_en replica
 Xbias vdd 0 lo_bias en lo_bias
 Xref  vdd 0 vref tap en cal_en reference_divider
 Rrf   rf 0 50

@@ -2,8 +2,8 @@ model_tail: M1's tail voltage and current with the LO running
 * ==============================================================================
 * model_tail.sp : M1's operating point with the LO running
 * ==============================================================================
-* The core's blocks are wired as in the core from their schematics, which
-* the model script includes, because the extracted core renames M1.
+* The core's blocks and the two around it are wired from their schematics,
+* which the model script includes, because the extracted level renames M1.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include sources.sp
@@ -19,7 +19,7 @@ Xdac  vdd 0 ibias mirror code4 code3 code2 code1 code0 en bias_dac
 Xgm   vdd 0 rf mirror gate tail en transconductor
 Xsw   tail if_p if_n lo_p lo_n lo_bias 0 switching_pair
 Xload vdd if_p if_n 0 if_load
-Xrep  vdd 0 mirror lo_bias rep en cal_en replica
+Xrep  vdd 0 mirror rep en cal_en replica
 
 * blocks around the core
 Xterm rf 0 port_termination

@@ -5,9 +5,10 @@
 """Calibrate, take the conversion gain and the switch gate swing from a
 transient at the stored code, then run .noise with the gates frozen at sixteen
 instants of one LO period, at IF on the output and at RF on the switch tail,
-and print the SSB noise figure estimate. Every deck here runs on the core's
-schematic, because the estimate reads noise by device and probes the switch
-gates, which the flat extraction renumbers and renames."""
+and print the SSB noise figure estimate. Every deck here runs on the
+schematics of the analog level, because the estimate reads noise by device
+and probes the switch gates, which the flat extraction renumbers and
+renames."""
 
 import math
 import shutil
@@ -44,7 +45,7 @@ def main():
     folder = Path(environment("SIGNOFF_DIR"))
     link_controller(folder)
 
-    found = figures(simulate(ROOT / "bench" / "calibrate.sp", {}, folder, schematic_core=True))
+    found = figures(simulate(ROOT / "bench" / "calibrate.sp", {}, folder, schematic_level=True))
     code = int(found["code"])
     print(f"code = {code}")
 
@@ -52,7 +53,7 @@ def main():
     # pins.sp saves the gate of M1 alone, so the switch gates are added here
     probes = "v(xdut.gate) v(xdut.xcore.xsw.gate_p) v(xdut.xcore.xsw.gate_n)"
     deck = ROOT / "bench" / "pins.sp"
-    simulate(deck, {"code": code}, folder, schematic_core=True,
+    simulate(deck, {"code": code}, folder, schematic_level=True,
              text=deck.read_text().replace("v(xdut.gate)", probes))
     amplitude = analysis("analysis.tone", str(folder / "pins.txt"), "--signal", "v(if_p)-v(if_n)",
                          "--freq", str(F_IF), "--from", str(WINDOW[0]), "--to", str(WINDOW[1]))["amplitude"]
@@ -74,7 +75,7 @@ def main():
                     "v_gate_n": np.interp(instant, table[:, 0], gate_n)}
         tables = []
         for deck in ("noise_state", "noise_tail"):
-            simulate(ROOT / "bench" / f"{deck}.sp", {"code": code} | voltages, folder, schematic_core=True)
+            simulate(ROOT / "bench" / f"{deck}.sp", {"code": code} | voltages, folder, schematic_level=True)
             tables.append(folder / f"{deck}{state}.txt")
             shutil.move(folder / f"{deck}.txt", tables[-1])
         arguments += ["--split-state", f"{1 / STATES:.12g}", *map(str, tables)]

@@ -7,7 +7,6 @@ noise_state: output noise at IF with the switches frozen
 * keep their own noise.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../circuit/mixer.sp
 .include sources.sp
 .include code_pins.sp
 

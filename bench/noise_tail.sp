@@ -6,7 +6,6 @@ noise_tail: switch tail noise at RF with the switches frozen
 * the generators ahead of the switches act on a real mixer.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../circuit/mixer.sp
 .include sources.sp
 .include code_pins.sp
 

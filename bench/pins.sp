@@ -4,7 +4,6 @@ pins: conversion gain with the code on pins
 * ==============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../circuit/mixer.sp
 .include sources.sp
 .include rf_port.sp
 .include code_pins.sp
@@ -27,6 +26,8 @@ set num_threads=1
 * 10 ps is 55 points an LO period; against 5 ps it moved the tt gain by
 * 0.01 dB on the extracted core
 tran 10p 80n 0 10p
+let main_drop = 1000*(v(vdd)-(v(if_p)+v(if_n))/2)
+meas tran main_drop_mv avg main_drop from=60n to=80n
 linearize v(if_p) v(if_n) v(xdut.gate)
 set wr_singlescale
 set wr_vecnames

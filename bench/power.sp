@@ -4,7 +4,6 @@ power: active supply power with LO and RF running
 * ==============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../circuit/mixer.sp
 .include sources.sp
 .include rf_port.sp
 .include code_pins.sp

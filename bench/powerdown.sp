@@ -6,7 +6,6 @@ powerdown: supply current with enable low and the clock running
 * because a co-simulated controller draws no supply current.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../circuit/mixer.sp
 .include ../build/flow/calibration_controller.sp
 .include sources.sp
 .include clock.sp

@@ -8,7 +8,6 @@ replica_drop: replica load drop at the code on pins
 * without its kickback.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../circuit/mixer.sp
 .include sources.sp
 .include rf_port.sp
 .include code_pins.sp

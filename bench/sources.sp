@@ -14,6 +14,12 @@
 .param t_en=1n
 .param en_start=1
 
+* VREF, 1.2 V below VDD unless a deck sweeps it from 1.2 V less vref_sweep
+* up to 1.2 V plus vref_sweep and back, t_sweep each way after t_settle
+.param vref_sweep=0
+.param t_settle=300n
+.param t_sweep=1.5u
+
 * IBIAS, settable per corner
 * ngspice keeps the last definition, so this default yields to a corner's
 * ibias_dc only where the corner's parameters are restated after the deck.
@@ -21,7 +27,8 @@
 
 * supply and references
 Vdd      vdd       0       {vdd}
-Vref     vdd       vref    1.2
+Vref     vdd       vref    PWL(0 {1.2-vref_sweep} {t_settle} {1.2-vref_sweep}
++                            {t_settle+t_sweep} {1.2+vref_sweep} {t_settle+2*t_sweep} {1.2-vref_sweep})
 Ibias    ibias     0       PWL(0 {ibias_dc*en_start} {t_en} {ibias_dc*en_start} {t_en+0.5n} {ibias_dc})
 
 * LO ports, 180 degrees apart

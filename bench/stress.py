@@ -16,7 +16,7 @@ from pathlib import Path
 from calibrated import ROOT, BenchError, environment, simulate
 
 SCRIPT = ROOT / "layout" / "mixer_core.py"
-COUNTS = {"m1": 52, "m1r": 7, "mref": 3}
+COUNTS = {"m1": 56, "m1r": 7, "mref": 3}
 
 # Bias of the copies: M1 and M1r drains at a running tail, M_ref a diode
 GATE_VOLTS = 0.9

@@ -7,7 +7,6 @@ twotone: two-tone intermodulation at the code on pins
 * grid of a 100 ns window.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../circuit/mixer.sp
 .include sources.sp
 .include code_pins.sp
 

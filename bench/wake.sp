@@ -5,7 +5,6 @@ wake: enable to gain with the stored code
 * en and IBIAS are low for 100 ns with LO and RF running, then rise.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../circuit/mixer.sp
 .include sources.sp
 .include rf_port.sp
 .include code_pins.sp

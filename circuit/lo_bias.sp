@@ -22,11 +22,4 @@ XMinvn   en_b    en      vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.
 * holds the LO common-mode residue off the node
 XCdec    lo_bias vss     sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
-* wire estimates
-Cw_bias  lo_bias vss 15f
-Cw_top   top     vss 3f
-Cw_node1 node1   vss 3f
-Cw_node2 node2   vss 3f
-Cw_en_b  en_b    vss 2f
-
 .ends lo_bias

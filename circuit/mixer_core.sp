@@ -11,6 +11,6 @@ Xdac  vdd vss ibias mirror code4 code3 code2 code1 code0 en bias_dac
 Xgm   vdd vss rf mirror gate tail en                      transconductor
 Xsw   tail if_p if_n lo_p lo_n lo_bias vss                switching_pair
 Xload vdd if_p if_n vss                                   if_load
-Xrep  vdd vss mirror lo_bias rep en cal_en                replica
+Xrep  vdd vss mirror rep en cal_en                        replica
 
 .ends mixer_core

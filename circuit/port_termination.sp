@@ -11,7 +11,4 @@ XR2 rf vss vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 XR3 rf vss vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 XR4 rf vss vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 
-* wire estimate
-Cw_rf rf vss 20f
-
 .ends port_termination

@@ -32,16 +32,4 @@ XMnandnb nand_mid en     vss      vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 
 XMinvp   cal_on   cal_on_b vdd    vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMinvn   cal_on   cal_on_b vss    vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire estimates
-Cw_tap   tap      vss 15f
-Cw_n2    node2    vss 5f
-Cw_n3    node3    vss 5f
-Cw_n4    node4    vss 5f
-Cw_n5    node5    vss 5f
-Cw_bot   bottom   vss 3f
-Cw_vref  vref     vss 10f
-Cw_on    cal_on   vss 2f
-Cw_on_b  cal_on_b vss 2f
-Cw_nand  nand_mid vss 1f
-
 .ends reference_divider

@@ -4,12 +4,11 @@
 * M1r and its switch copy M1 and one switch at an eighth of the current, and
 * R_rep = 4 Rc, so the drop at rep equals the per-side drop of the IF load.
 
-.subckt replica vdd vss mirror lo_bias rep en cal_en
+.subckt replica vdd vss mirror rep en cal_en
 
-* replica of M1, seven of its 2.08 um fingers
-* 7/52 is M1/8 plus 7.7%: the LO lifts the main tail by about 0.26 V, which
-* raises the main current by that much over this leg, whose switch gate is
-* at DC.
+* replica of M1, seven of its 2.08 um fingers, exactly M1/8
+* The raised switch gate below sets this tail where the LO holds the main
+* tail, so the two share one channel-length modulation at every corner.
 XM1r     tail    mirror  vss  vss sky130_fd_pr__nfet_01v8 w=14.56 l=0.25 nf=7 ad=2.41 as=2.41 pd=18.96 ps=18.96
 * off dummy on M1r's last drain stripe, one of M1's fingers, gate on vss
 XMd1r    tail    vss     vss  vss sky130_fd_pr__nfet_01v8 w=2.08  l=0.25 nf=1 ad=0.3016 as=0.3016 pd=2.37 ps=2.37
@@ -20,11 +19,9 @@ XM2r     rep     gate    tail vss sky130_fd_pr__nfet_01v8 w=20  l=0.15 nf=10 ad=
 XMd2r1   tail    vss     vss  vss sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.29 ps=2.29
 XMd2r2   tail    vss     vss  vss sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.29 ps=2.29
 
-* R_rep, four Rc units in series
-XRrep1   vdd     rep1    vss sky130_fd_pr__res_high_po w=5.73 l=2.25
-XRrep2   rep1    rep2    vss sky130_fd_pr__res_high_po w=5.73 l=2.25
-XRrep3   rep2    rep3    vss sky130_fd_pr__res_high_po w=5.73 l=2.25
-XRrep4   rep3    rep     vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+* R_rep, two of the load's 400 ohm units in series, 4 Rc
+XRrep1   vdd     rep1    vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+XRrep2   rep1    rep     vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 
 * comparator decoupling C_k, 2 pF to vdd
 * Matches the divider tap, and takes the comparator kickback.
@@ -35,13 +32,27 @@ XMnandpa cal_on_b cal_en vdd      vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 
 XMnandpb cal_on_b en     vdd      vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMnandna cal_on_b cal_en nand_mid vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMnandnb nand_mid en     vss      vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMinvp   cal_on   cal_on_b vdd    vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMinvn   cal_on   cal_on_b vss    vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* switch gate from lo_bias through a transmission gate, grounded when off
-* minimum devices, since the gate draws no DC current
-XMtgn    lo_bias  cal_on   gate   vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMtgp    lo_bias  cal_on_b gate   vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+* switch gate divider, ten equal units from the enable pfet to vss
+* Tapped below the top unit, so the gate sits near 9/10 VDD, 0.23 to 0.28 V over
+* lo_bias, close to where the LO holds the main tail.
+* R_g's 6 kohm unit, so the 60 kohm string draws at most 40 uA at 1.98 V.
+XRdiv1   div_top  gate     vss sky130_fd_pr__res_high_po w=1.41 l=24.85
+XRdiv2   gate     div2     vss sky130_fd_pr__res_high_po w=1.41 l=24.85
+XRdiv3   div2     div3     vss sky130_fd_pr__res_high_po w=1.41 l=24.85
+XRdiv4   div3     div4     vss sky130_fd_pr__res_high_po w=1.41 l=24.85
+XRdiv5   div4     div5     vss sky130_fd_pr__res_high_po w=1.41 l=24.85
+XRdiv6   div5     div6     vss sky130_fd_pr__res_high_po w=1.41 l=24.85
+XRdiv7   div6     div7     vss sky130_fd_pr__res_high_po w=1.41 l=24.85
+XRdiv8   div7     div8     vss sky130_fd_pr__res_high_po w=1.41 l=24.85
+XRdiv9   div8     div9     vss sky130_fd_pr__res_high_po w=1.41 l=24.85
+XRdiv10  div9     vss      vss sky130_fd_pr__res_high_po w=1.41 l=24.85
+
+* divider enable, 8/0.15 in 8 fingers, on while calibrating
+* About 0.5 kohm, so its drop lowers the tap by under 1% of VDD.
+XMdiv    div_top  cal_on_b vdd    vdd sky130_fd_pr__pfet_01v8 w=8   l=0.15 nf=8 ad=1.16  as=1.45  pd=10.32 ps=12.9
+
+* gate pull-down, grounds M2r when calibration is off
 XMoff    gate     cal_on_b vss    vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 

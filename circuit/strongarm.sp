@@ -51,16 +51,37 @@ XMH6  hold     hold_b   vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 
 
 XMS1  held_p   hold     inp      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.5 fC channel, settles within the reset phase
 XMS2  held_n   hold     inn      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.5 fC channel, settles within the reset phase
-XCS1  held_p   vss      sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, gates droop about 0.4 V while firing
-XCS2  held_n   vss      sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, gates droop about 0.4 V while firing
+
+* Each capacitor is two half units in one row, dummy A B B A dummy (A is
+* held_p), on one vss bottom plate. Two units of 6.91 um hold the 200 fF of
+* one 9.85 um plate, perimeter included. The dummies have both plates on vss.
+XCS1a held_p   vss      sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91 $ 200 fF with its pair, gates droop about 0.4 V while firing
+XCS1b held_p   vss      sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91 $ 200 fF with its pair, gates droop about 0.4 V while firing
+XCS2a held_n   vss      sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91 $ 200 fF with its pair, gates droop about 0.4 V while firing
+XCS2b held_n   vss      sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91 $ 200 fF with its pair, gates droop about 0.4 V while firing
+XCd1  vss      vss      sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91 $ end dummy
+XCd2  vss      vss      sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91 $ end dummy
 
 * ------------------------------------------------------------------------------
 * StrongARM
 * ------------------------------------------------------------------------------
 * lat_p falls when inp is above inn.
 
-XM1   drain_p  held_p   tail     vss sky130_fd_pr__nfet_01v8 w=16   l=1    nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ 16 um2, pair offset 1.2 mV sigma
-XM2   drain_n  held_n   tail     vss sky130_fd_pr__nfet_01v8 w=16   l=1    nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ 16 um2, pair offset 1.2 mV sigma
+* Input pair, 16/1 each in four fingers of 4 um, one diffusion in the order
+* dummy A A B B B B A A dummy (A is XM1), two fingers sharing each drain.
+XM1a  drain_p  held_p   tail     vss sky130_fd_pr__nfet_01v8 w=4    l=1    nf=1 ad=0.58  as=0.58  pd=4.29  ps=4.29  $ 16 um2 a side, pair offset 1.2 mV sigma
+XM1b  drain_p  held_p   tail     vss sky130_fd_pr__nfet_01v8 w=4    l=1    nf=1 ad=0.58  as=0.58  pd=4.29  ps=4.29  $ 16 um2 a side, pair offset 1.2 mV sigma
+XM1c  drain_p  held_p   tail     vss sky130_fd_pr__nfet_01v8 w=4    l=1    nf=1 ad=0.58  as=0.58  pd=4.29  ps=4.29  $ 16 um2 a side, pair offset 1.2 mV sigma
+XM1d  drain_p  held_p   tail     vss sky130_fd_pr__nfet_01v8 w=4    l=1    nf=1 ad=0.58  as=0.58  pd=4.29  ps=4.29  $ 16 um2 a side, pair offset 1.2 mV sigma
+XM2a  drain_n  held_n   tail     vss sky130_fd_pr__nfet_01v8 w=4    l=1    nf=1 ad=0.58  as=0.58  pd=4.29  ps=4.29  $ 16 um2 a side, pair offset 1.2 mV sigma
+XM2b  drain_n  held_n   tail     vss sky130_fd_pr__nfet_01v8 w=4    l=1    nf=1 ad=0.58  as=0.58  pd=4.29  ps=4.29  $ 16 um2 a side, pair offset 1.2 mV sigma
+XM2c  drain_n  held_n   tail     vss sky130_fd_pr__nfet_01v8 w=4    l=1    nf=1 ad=0.58  as=0.58  pd=4.29  ps=4.29  $ 16 um2 a side, pair offset 1.2 mV sigma
+XM2d  drain_n  held_n   tail     vss sky130_fd_pr__nfet_01v8 w=4    l=1    nf=1 ad=0.58  as=0.58  pd=4.29  ps=4.29  $ 16 um2 a side, pair offset 1.2 mV sigma
+XMO1  tail     vss      vss      vss sky130_fd_pr__nfet_01v8 w=4    l=1    nf=1 ad=0.58  as=1.16  pd=4.29  ps=8.58  $ off dummy, gate and far side on vss
+XMO2  tail     vss      vss      vss sky130_fd_pr__nfet_01v8 w=4    l=1    nf=1 ad=0.58  as=1.16  pd=4.29  ps=8.58  $ off dummy, gate and far side on vss
+
+* Latch and resets, each p-side device drawn as the mirror image of its
+* n-side one. XM12 is two halves on the axis, sharing the tail stripe.
 XM3   lat_p    lat_n    drain_p  vss sky130_fd_pr__nfet_01v8 w=4    l=0.5  nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 2 um2, offset referred to the input at 0.3
 XM4   lat_n    lat_p    drain_n  vss sky130_fd_pr__nfet_01v8 w=4    l=0.5  nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 2 um2, offset referred to the input at 0.3
 XM5   lat_p    lat_n    vdd      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 1 um2, enters late in regeneration
@@ -70,7 +91,8 @@ XM8   lat_p    fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 
 XM9   lat_n    fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, resets 10 fF in under 1 ns
 XM10  drain_p  fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, resets 10 fF in under 1 ns
 XM11  drain_n  fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, resets 10 fF in under 1 ns
-XM12  tail     fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ clears the pair's channel charge at reset
+XM12a tail     fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.25 nf=1 ad=0.073 as=0.145 pd=0.79  ps=1.58  $ half of 1 um, on the axis, clears the pair's channel charge at reset
+XM12b tail     fire     vdd      vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.25 nf=1 ad=0.073 as=0.145 pd=0.79  ps=1.58  $ half of 1 um, on the axis, clears the pair's channel charge at reset
 
 * ------------------------------------------------------------------------------
 * SR latch
@@ -96,41 +118,5 @@ XM17  cmp_b    reset_n  vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 
 XM18  cmp_b    cmp      vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ same as the cmp side
 XM19  cmp_b    reset_n  sr_n     vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ same as the cmp side
 XM20  sr_n     cmp      vss      vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ same as the cmp side
-
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-
-Cw_inp      inp      vss 3f
-Cw_inn      inn      vss 3f
-Cw_clk      clk      vss 3f
-Cw_cal_en   cal_en   vss 2f
-Cw_en       en       vss 2f
-Cw_enable_b enable_b vss 1f
-Cw_stack    stack    vss 0.5f
-Cw_nor_mid  nor_mid  vss 0.5f
-Cw_clk_int  clk_int  vss 2f
-Cw_phase1   phase1   vss 1f
-Cw_phase2   phase2   vss 1f
-Cw_phase3   phase3   vss 1f
-Cw_fire     fire     vss 5f
-Cw_hold_mid hold_mid vss 0.5f
-Cw_hold_b   hold_b   vss 1f
-Cw_hold     hold     vss 3f
-Cw_held_p   held_p   vss 2f
-Cw_held_n   held_n   vss 2f
-Cw_tail     tail     vss 2f
-Cw_drain_p  drain_p  vss 2f
-Cw_drain_n  drain_n  vss 2f
-Cw_lat_p    lat_p    vss 2f
-Cw_lat_n    lat_n    vss 2f
-Cw_set_b    set_b    vss 1f
-Cw_set_n    set_n    vss 1f
-Cw_reset_b  reset_b  vss 1f
-Cw_reset_n  reset_n  vss 1f
-Cw_sr_p     sr_p     vss 0.5f
-Cw_sr_n     sr_n     vss 0.5f
-Cw_cmp_b    cmp_b    vss 1f
-Cw_cmp      cmp      vss 3f
 
 .ends strongarm

@@ -17,6 +17,8 @@ Vcode2   code2     0       0
 Vcode1   code1     0       0
 Vcode0   code0     0       0
 Ibias    ibias     0       0
+Vref     vdd       vref    1.2
+Vcal_clk cal_clk   0       0
 
 * ports at rest
 Rrf      rf        0       50
@@ -28,9 +30,8 @@ Iloadp   if_p      0       1m
 Iloadn   if_n      0       1m
 
 * device under test
-Xcore vdd 0 rf gate lo_p lo_n lo_bias if_p if_n rep ibias en cal_en
-+ code4 code3 code2 code1 code0                           mixer_core
-Xbias vdd 0 lo_bias en                                    lo_bias
+Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
++ code4 code3 code2 code1 code0 cal_en cal_clk cmp mixer
 
 .control
 set num_threads=1

@@ -24,13 +24,17 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "curves"))
 
+import port_sweep  # noqa: E402
 from analysis import compression, extrapolation, intercept, settling  # noqa: E402
+from analysis.pole import pole_gain_db  # noqa: E402
 from analysis.tone import gain_db, tone  # noqa: E402
 from analysis.waveform import AnalysisError, read  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-CONFIG  = ROOT / "signoff" / "mixer.toml"
+CORNERS      = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+PORT_CORNERS = ["tt", "ss_cold", "ff_hot"]
+CONFIG       = ROOT / "signoff" / "mixer.toml"
 
 # Conversion gain window and IIP3 stretch limit of the specification
 GAIN_MIN = 3.0
@@ -42,8 +46,10 @@ IIP3_MIN = -6.0
 DECISION_EDGES = (8, 12, 16, 20, 24)
 
 # Agreement asked of a recomputed figure and the one the bench printed
-SAME_DB = 0.01
-SAME_NS = 0.5
+SAME_DB  = 0.01
+SAME_NS  = 0.5
+SAME_MV  = 0.01
+SAME_MHZ = 0.1
 
 FIGURE_SIZE    = (6.0, 4.0)
 FIGURE_DPI     = 100
@@ -134,16 +140,16 @@ def deck_param(path, name):
 
 
 def netlist_source(folder):
-    """Whether the run simulated the core as extracted from its layout."""
+    """Whether the run simulated the analog level as extracted from its layout."""
     path = Path(folder) / "cells.spice"
     if not path.is_file():
         raise CurveError(f"{path} is missing")
     text = path.read_text(errors="replace")
-    if re.search(r"(?m)^\* mixer_core, extracted", text):
-        return "extracted core"
-    if re.search(r"(?im)^\.subckt mixer_core\b", text):
-        return "schematic core"
-    raise CurveError(f"{path} holds no mixer_core")
+    if re.search(r"(?m)^\* mixer, extracted", text):
+        return "extracted analog level"
+    if re.search(r"(?im)^\.subckt mixer\b", text):
+        return "schematic analog level"
+    raise CurveError(f"{path} holds no mixer")
 
 
 def one_source(folders):
@@ -206,10 +212,9 @@ def paragraph(*parts):
 
 
 def provenance(source):
-    if source == "extracted core":
-        return ("Every figure is a transistor-level transient with the core extracted from its layout. The"
-                " blocks outside the core (lo_bias, reference divider, comparator and RF termination) are"
-                " simulated from their schematics.")
+    if source == "extracted analog level":
+        return ("Every figure is a transistor-level transient with the whole analog level (core, LO bias,"
+                " reference divider, comparator and RF termination) extracted from its layout.")
     return f"Every figure is a transistor-level transient with the {source}."
 
 
@@ -606,6 +611,44 @@ def calibration_trace(out):
                 decisions=decisions, final=final, cycles=cycles)
 
 
+def same_figure(name):
+    """Agreement asked of a port sweep figure, by its unit."""
+    if name.endswith("_mv"):
+        return SAME_MV
+    if name.endswith("_mhz"):
+        return SAME_MHZ
+    return SAME_DB
+
+
+def port_runs(out):
+    """Each corner's stored code, measurements by RF frequency and figures,
+    every one recomputed from the waveforms of its run and checked against
+    what the bench printed. The single-pole fit is checked at tt alone."""
+    corners = {}
+    for corner in PORT_CORNERS:
+        folder = run_folder(out, "port_sweep", corner)
+        figures = printed(folder / "command.log")
+        need("code" in figures, f"{folder}/command.log has no code")
+        points = {}
+        for f_rf in port_sweep.frequencies():
+            run = folder / port_sweep.run_name(f_rf)
+            deck = run / port_sweep.DECK.name
+            need(deck_param(deck, "f_rf") == f_rf, f"{deck} does not end at f_rf={f_rf:g}")
+            need(deck_param(deck, "code") == figures["code"],
+                 f"{deck} does not run at the stored code {figures['code']:g}")
+            points[f_rf] = port_sweep.measure(read(run / port_sweep.TONES), f_rf)
+
+        found = port_sweep.port_figures(points)
+        if corner == "tt":
+            found |= port_sweep.pole_figures({f_rf: points[f_rf]["gain_db"] for f_rf in port_sweep.RF_GAIN})
+        for name, value in found.items():
+            need(name in figures, f"{folder}/command.log has no {name}")
+            need(abs(figures[name] - value) <= same_figure(name),
+                 f"at {corner} the bench printed {name} = {figures[name]:.6g}, recomputed {value:.6g}")
+        corners[corner] = dict(folder=folder, code=int(figures["code"]), points=points, figures=found)
+    return corners
+
+
 def gain_rf_plot(staircase, source, path):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
@@ -672,16 +715,129 @@ def calibration_plot(trace, source, path):
     plt.close(figure)
 
 
-def curves_page(staircase, wake, trace, sources, run_lines):
+def port_plot(ports, source, path):
+    plt = pyplot()
+    figure, (gain_axes, loss_axes) = plt.subplots(1, 2, figsize=FIGURE_SIZE)
+    typical = ports["tt"]
+    found = typical["figures"]
+    intermediate = (np.array(port_sweep.RF_GAIN) - port_sweep.F_LO) / 1e6
+    span = np.linspace(0, max(intermediate[-1], found["if_1db_mhz"]) * 1.1, 200)
+    gain_axes.plot(intermediate, [typical["points"][f_rf]["gain_db"] for f_rf in port_sweep.RF_GAIN], "o",
+                   color="C0", label="tt")
+    gain_axes.plot(span, pole_gain_db(span, found["flat_gain_db"], found["pole_mhz"]), "-", color="C0",
+                   alpha=0.6, label=f"single pole, {found['pole_mhz']:.0f} MHz")
+    gain_axes.plot([found["if_1db_mhz"]], [found["flat_gain_db"] - port_sweep.DROP_DB], "k*", markersize=8,
+                   label=f"-1 dB at {found['if_1db_mhz']:.0f} MHz")
+    gain_axes.set_xlabel("IF (MHz), LO at 1.8 GHz")
+    gain_axes.set_ylabel("conversion gain (dB)")
+    gain_axes.set_title("Gain against IF, tt")
+    gain_axes.legend(loc="lower left", fontsize=7)
+
+    band = np.array(port_sweep.RF_BAND)
+    for index, corner in enumerate(PORT_CORNERS):
+        loss_axes.plot(band / 1e9, [ports[corner]["points"][f_rf]["return_loss_db"] for f_rf in band], ".-",
+                       color=f"C{index}", label=corner)
+    loss_axes.set_xlabel("RF (GHz)")
+    loss_axes.set_ylabel("return loss (dB)")
+    loss_axes.set_title("RF port return loss")
+    loss_axes.legend(loc="best", fontsize=7)
+
+    figure.suptitle(f"Calibrated code, {source}", fontsize=8)
+    save(figure, path)
+    plt.close(figure)
+
+
+def port_section(ports, source):
+    """Section 3 of the page, on the port sweep."""
+    typical = ports["tt"]
+    found = typical["figures"]
+    fitted = [(f_rf, typical["points"][f_rf]["gain_db"]) for f_rf in port_sweep.RF_GAIN]
+    outside = [f"{(f_rf - port_sweep.F_LO) / 1e6:g} MHz" for f_rf, gain in fitted if not GAIN_MIN <= gain <= GAIN_MAX]
+    highest = (port_sweep.RF_GAIN[-1] - port_sweep.F_LO) / 1e6
+    reach = ("beyond the highest IF measured, so it rests on the fit" if found["if_1db_mhz"] > highest
+             else "inside the span measured")
+    start, stop = port_sweep.WINDOW
+    lines = [
+        "## 3 Gain against IF, RF return loss and LO feedthrough",
+        "",
+        *paragraph(
+            "These figures come from bench port_sweep of curves/mixer_curves.toml, the last run of the",
+            f"table in section 1, on the {source}. At each of {', '.join(PORT_CORNERS)} it calibrates",
+            "once and then runs bench/port_tones.sp at the stored code for each RF frequency, with",
+            "-40 dBm of RF at the 50 ohm port and 0 dBm of LO at 1.8 GHz on each LO port. Tones are read",
+            f"over {1e9 * start:g} to {1e9 * stop:g} ns, which holds whole periods of the LO, the RF and",
+            "the IF. Each figure is recomputed here from the run's waveforms and checked against the",
+            "figure that the bench printed. The plot is doc/port.png."),
+        "",
+        "### 3.1 Gain against IF at tt",
+        "",
+        *paragraph(
+            "The gain is the differential IF over the RF tone at M1's gate, as in bench gain. The fit",
+            "column gives the single pole `G0 / sqrt(1 + (f / fp)^2)` fitted to the four gains."),
+        "",
+        "| RF (GHz) | IF (MHz) | gain (dB) | fit (dB) |",
+        "|---|---|---|---|",
+    ]
+    for f_rf, gain in fitted:
+        f_if = (f_rf - port_sweep.F_LO) / 1e6
+        model = float(pole_gain_db(f_if, found["flat_gain_db"], found["pole_mhz"]))
+        lines.append(f"| {f_rf / 1e9:.3f} | {f_if:g} | {number(gain)} | {number(model)} |")
+    lines += [
+        "",
+        *paragraph(
+            f"The fit gives G0 = {found['flat_gain_db']:.2f} dB and fp = {found['pole_mhz']:.0f} MHz, within",
+            f"{found['fit_error_db']:.3f} dB of every point. The gain falls 1 dB below G0 at",
+            f"{found['if_1db_mhz']:.0f} MHz of IF, {reach}.",
+            (f"The gains at {', '.join(outside)} of IF lie outside" if outside else "Every gain lies inside"),
+            f"the window of {GAIN_MIN:g} to {GAIN_MAX:g} dB."),
+        "",
+        "### 3.2 RF port return loss",
+        "",
+        *paragraph(
+            "Gamma is `2 V(rf) / E - 1`, from the complex tone of v(rf) over the 50 ohm source's EMF,",
+            "with the core at its stored code and the LO running. The return loss is",
+            "`-20 log10 |Gamma|`, in dB."),
+        "",
+        "| RF (GHz) | " + " | ".join(PORT_CORNERS) + " |",
+        "|---" * (len(PORT_CORNERS) + 1) + "|",
+    ]
+    for f_rf in port_sweep.RF_BAND:
+        lines.append(f"| {f_rf / 1e9:.3f} | "
+                     + " | ".join(number(ports[corner]["points"][f_rf]["return_loss_db"]) for corner in PORT_CORNERS)
+                     + " |")
+    lines.append("| worst | " + " | ".join(
+        f"{number(ports[corner]['figures']['worst_return_loss_db'])} at "
+        f"{ports[corner]['figures']['worst_return_loss_mhz']:g} MHz" for corner in PORT_CORNERS) + " |")
+    lines += [
+        "",
+        "### 3.3 LO feedthrough at the IF pins",
+        "",
+        *paragraph(
+            "The 1.8 GHz tone at the IF pins, with the RF at 1.9 GHz, is given in mV peak, differential",
+            "as v(if_p) - v(if_n) and common mode as their mean, with the code that each corner stored."),
+        "",
+        "| corner | code | differential (mV) | common mode (mV) |",
+        "|---|---|---|---|",
+    ]
+    for corner in PORT_CORNERS:
+        figures = ports[corner]["figures"]
+        lines.append(f"| {corner} | {ports[corner]['code']} | {number(figures['lo_feedthrough_differential_mv'], 1)} "
+                     f"| {figures['lo_feedthrough_common_mv']:.3g} |")
+    return lines
+
+
+def curves_page(staircase, wake, trace, sources, run_lines, ports):
     step = staircase["settings"]
     decisions = " ".join("1" if high else "0" for _, high in trace["decisions"])
+    worst_loss = min(ports[corner]["figures"]["worst_return_loss_db"] for corner in PORT_CORNERS)
     lines = [
         "# Curves at tt",
         "",
         *paragraph(
             "The gain against RF power, the wake from power-down and one calibration are drawn from",
             "recorded runs at tt of the benches compression and wake of the sign-off and of a",
-            "calibration that writes its waveforms.",
+            "calibration that writes its waveforms. The gain against IF, the RF port's return loss and",
+            "the LO feedthrough come from a port sweep at tt, ss_cold and ff_hot.",
             provenance(sources["trace"]),
             "The runs are recorded here and are not part of CI. This page and its plots are generated",
             "by curves/plots.py (`make curves`)."),
@@ -704,6 +860,8 @@ def curves_page(staircase, wake, trace, sources, run_lines):
         f"| doc/wake.png | wake | {sources['wake']} | wake time {1e9 * wake['wake']:.1f} ns |",
         f"| doc/calibration.png | calibration_trace | {sources['trace']} "
         f"| code {trace['final']} after {trace['cycles']} cycles |",
+        f"| doc/port.png | port_sweep | {sources['ports']} | -1 dB IF {ports['tt']['figures']['if_1db_mhz']:.0f} MHz "
+        f"at tt, worst return loss {worst_loss:.2f} dB |",
         "",
         *paragraph(
             f"The gain of each {1e9 * step.duration:g} ns step of the staircase is taken over its last",
@@ -712,6 +870,8 @@ def curves_page(staircase, wake, trace, sources, run_lines):
             "windows, placed at the end of each window. The calibration plot shows the replica drop and",
             "the tap while cal_en is high, and marks the comparator's level at each edge where a bit is",
             f"decided (from the MSB: {decisions}, where 1 clears the bit)."),
+        "",
+        *port_section(ports, sources["ports"]),
     ]
     return "\n".join(lines) + "\n"
 
@@ -720,14 +880,18 @@ def make_curves(arguments):
     staircase = staircase_gains(arguments.run)
     wake = wake_envelope(arguments.run)
     trace = calibration_trace(arguments.trace)
+    ports = port_runs(arguments.ports)
+    port_folders = [ports[corner]["folder"] for corner in PORT_CORNERS]
     sources = {"compression": netlist_source(staircase["folder"]), "wake": netlist_source(wake["folder"]),
-               "trace": netlist_source(trace["folder"])}
-    source = one_source([staircase["folder"], wake["folder"], trace["folder"]])
-    run_lines = run_table(zip(arguments.command, arguments.status, [arguments.run, arguments.trace]), source)
+               "trace": netlist_source(trace["folder"]), "ports": one_source(port_folders)}
+    source = one_source([staircase["folder"], wake["folder"], trace["folder"], *port_folders])
+    run_lines = run_table(zip(arguments.command, arguments.status, [arguments.run, arguments.trace, arguments.ports]),
+                          source)
     gain_rf_plot(staircase, sources["compression"], arguments.doc / "gain-rf.png")
     wake_plot(wake, sources["wake"], arguments.doc / "wake.png")
     calibration_plot(trace, sources["trace"], arguments.doc / "calibration.png")
-    (arguments.doc / "curves.md").write_text(curves_page(staircase, wake, trace, sources, run_lines))
+    port_plot(ports, sources["ports"], arguments.doc / "port.png")
+    (arguments.doc / "curves.md").write_text(curves_page(staircase, wake, trace, sources, run_lines, ports))
 
 
 # ------------------------------------------------------------------------------
@@ -754,9 +918,11 @@ def main(argv=None):
     target.add_argument("--codes", required=True, help="the swept codes, with commas")
     target.set_defaults(make=make_gain_code)
 
-    target = targets.add_parser("curves", help="doc/gain-rf.png, doc/wake.png, doc/calibration.png, doc/curves.md")
+    target = targets.add_parser("curves", help="doc/gain-rf.png, doc/wake.png, doc/calibration.png, doc/port.png, "
+                                               "doc/curves.md")
     target.add_argument("run", type=Path, help="--out folder of the compression and wake runs")
     target.add_argument("trace", type=Path, help="--out folder of the calibration trace")
+    target.add_argument("ports", type=Path, help="--out folder of the port sweep")
     target.set_defaults(make=make_curves)
 
     arguments = parser.parse_args(argv)

@@ -5,6 +5,7 @@
 CURVES_OUT    := build/curves
 CURVES_JOBS   ?= 2
 CURVE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+PORT_CORNERS  := tt,ss_cold,ff_hot
 TWOTONE_DBM   := -40,-35,-30,-25,-20,-15,-10,-5,0
 TWOTONE_FIT   := -20
 GAIN_CODES    := 0,2,4,6,8,10,12,14,16,18,20,22,24,26,28,30,31
@@ -41,12 +42,16 @@ gain-code: all curves-python
 # ------------------------------------------------------------------------------
 # Curves at tt
 # ------------------------------------------------------------------------------
+# The port sweep adds the return loss at ss_cold and ff_hot to its tt figures.
 
 curves: all curves-python
 	@benches="$(SIGNOFF) sim -j $(CURVES_JOBS) signoff/mixer.toml compression wake --corner tt --out $(CURVES_OUT)/tt"; \
 	trace="$(SIGNOFF) sim curves/mixer_curves.toml calibration_trace --corner tt --out $(CURVES_OUT)/trace"; \
+	ports="$(SIGNOFF) sim -j $(CURVES_JOBS) curves/mixer_curves.toml port_sweep --corner $(PORT_CORNERS) --out $(CURVES_OUT)/ports"; \
 	echo "$$benches"; $$benches; status=$$?; \
 	echo "$$trace"; $$trace; trace_status=$$?; \
+	echo "$$ports"; $$ports; ports_status=$$?; \
 	$(PYTHON) curves/plots.py --command "$$benches" --status $$status --command "$$trace" --status $$trace_status \
-	    curves $(CURVES_OUT)/tt $(CURVES_OUT)/trace || exit 1; \
-	[ $$status = 0 ] && [ $$trace_status = 0 ]
+	    --command "$$ports" --status $$ports_status \
+	    curves $(CURVES_OUT)/tt $(CURVES_OUT)/trace $(CURVES_OUT)/ports || exit 1; \
+	[ $$status = 0 ] && [ $$trace_status = 0 ] && [ $$ports_status = 0 ]

@@ -18,17 +18,17 @@ BEGIN = "<!-- characteristics: begin -->"
 END = "<!-- characteristics: end -->"
 
 # Netlist behind each bench's figures
-EXTRACTED = "extracted core"
+EXTRACTED = "extracted analog level"
 SOURCES = {
     "pins": EXTRACTED, "gain": EXTRACTED, "calibration": EXTRACTED, "compression": EXTRACTED,
     "isolation": EXTRACTED, "isolation_imbalanced": EXTRACTED, "isolation_floor": EXTRACTED,
     "power": EXTRACTED, "wake": EXTRACTED, "twotone": EXTRACTED, "drift": EXTRACTED,
-    "gain_lo_low": EXTRACTED, "core": "extracted core alone",
-    "powerdown": "extracted core, controller as kit cells",
+    "gain_lo_low": EXTRACTED, "tracking": EXTRACTED, "comparator": EXTRACTED,
+    "core": "extracted core alone",
+    "powerdown": "extracted analog level, controller as kit cells",
     "model": "model",
-    "noise": "estimate, core schematic",
-    "strongarm_trip": "schematic", "strongarm_offset": "schematic",
-    "lo_drive": "schematic",
+    "noise": "estimate, schematics of the analog level",
+    "lo_drive": "schematics of the pair and lo_bias",
     "stress": "drawn fingers with the kit's stress model",
     "logic": "RTL and routed netlist",
     "flow": "routed netlist",
@@ -115,11 +115,13 @@ def main(argv=None):
     parser.add_argument("run", help="the run's name, for example 'CI run of commit abc1234, 2026-12-25'")
     parser.add_argument("--mixer", type=Path, required=True, help="values.csv of signoff/mixer.toml")
     parser.add_argument("--core", type=Path, required=True, help="values.csv of signoff/mixer_core.toml")
+    parser.add_argument("--analog", type=Path, required=True, help="values.csv of signoff/mixer_analog.toml")
     parser.add_argument("--datasheet", type=Path, default=ROOT / "doc" / "datasheet.md")
     arguments = parser.parse_args(argv)
 
     mixer_rows = load_rows(ROOT / "signoff" / "mixer.toml")
     core_rows = load_rows(ROOT / "signoff" / "mixer_core.toml")
+    analog_rows = load_rows(ROOT / "signoff" / "mixer_analog.toml")
     text = "\n\n".join([
         f"<!-- written by doc/characteristics.py from the values of the {arguments.run} -->",
         f"The figures below are from the {arguments.run}. Min and max run over the corners "
@@ -129,6 +131,8 @@ def main(argv=None):
         table(mixer_rows, read_values(arguments.mixer)),
         "The drawn core alone, from its own configuration in the same run:",
         table(core_rows, read_values(arguments.core)),
+        "The drawn analog level, from its own configuration in the same run:",
+        table(analog_rows, read_values(arguments.analog)),
     ])
 
     sheet = arguments.datasheet.read_text()

@@ -361,3 +361,102 @@ read. Every finding below was measured in those runs.
        Splitting them would change their head resistance and break R_rep =
        4 Rc.
      - reading
+
+6 Review of the second and third releases
+=========================================
+
+The landed third release was read by one reviewer with no part in it: the
+netlists, the layout script, the extracted core, the benches, the model and
+the controller, with gain and calibration runs at the five corners and
+comparator trip runs at ss_cold and ff_hot. A second set of runs measured
+the calibration with IBIAS at 9 and 11 uA under another mismatch draw, the
+gain against IF, the isolation with 1 dB and 10 degrees of LO imbalance,
+the main drop, the RF return loss and the LO feedthrough at the IF pins. A
+third reviewer then read the plan for the drawn analog level against the
+project and the sign-off command. The findings below are numbered on from
+the table above. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The IF loads were not common-centroid. Rcp and Rcn were single
+       units at neighbouring places of the load row, 7.23 um apart, and
+       finding 28 kept them so on the argument that a split would break
+       R_rep = 4 Rc. It does not: a unit of w = 2.85 and l = 2.25 is
+       399.9 ohm, so two in parallel give 200.0 ohm a side and two in
+       series give exactly 4 Rc with the same share of head resistance.
+     - serious
+     - Rcp and Rcn are two parallel units each and R_rep two of the same
+       units in series, in one row: dummy, R_rep, Rcp, Rcn, Rcn, Rcp,
+       R_rep, dummy. All three groups share the row's centre. Finding 28
+       is reversed.
+     - lvs and core_gain of the redrawn core; the arrangement and its
+       centroid offsets, computed from the layout script, in the README
+   * - 30
+     - The main path's per-side drop tracked the replica's by -1.8 % at
+       tt, -2.1 % at ff_cold and -3.0 % at ff_hot, against the plan's 2 %,
+       and no row watched it. 3.9 % of spread is about 0.33 dB of gain.
+     - minor
+     - M1 is 56 fingers, so M1r's seven are exactly M1/8, and during
+       calibration M2r's gate comes from a tap at 9/10 of a ten-unit
+       divider instead of lo_bias, so the replica tail sits where the LO
+       holds the main tail. The extracted level reads -0.89 to +0.14 %
+       (doc/notes/replica-tracking.md, third attempt).
+     - replica_tracking, a project row at the five corners
+   * - 31
+     - Once the whole analog level is the one drawn leaf, its flat
+       extraction renames the core's inner nets. The stress bench counts
+       fingers inside the core's subcircuit by their nets and would find
+       none, lo_drive.sp took lo_bias from the sign-off's cell list, and
+       the plot script refused a netlist without mixer_core.
+     - serious
+     - The stress bench and replica_stress move to the core's own
+       configuration. lo_drive.sp includes the schematics of the pair and
+       lo_bias. The plot script reads the analog level's netlist.
+     - replica_stress in signoff/mixer_core.toml; make curves on a clean
+       clone
+   * - 32
+     - The swapped_comparator fault patched circuit/mixer.sp alone and
+       rebuilt nothing. With the level drawn, the copy's schematic no
+       longer matches its layout, so the extraction fails and no row is
+       judged: a crash, not a catch.
+     - serious
+     - The patch swaps the comparator's inputs in circuit/mixer.sp and
+       layout/mixer.py together, and its build draws the level again.
+     - the swapped_comparator fault, caught by conversion_gain
+   * - 33
+     - The if_load_rc_halved patch carried the single-unit load lines as
+       context, so it no longer applied to split loads, and its build drew
+       only the core while the mixer's runs read the level.
+     - serious
+     - The patch draws and netlists the four load units at the former
+       200 ohm width, which halves Rc with LVS still matching, and its
+       build draws both the core and the level.
+     - the if_load_rc_halved fault, caught by model_gain
+   * - 34
+     - The comparator's trip and offset rows ran on its schematic, so only
+       cal_drop would see the drawn comparator, and a layout offset of
+       about 33 mV would pass every row.
+     - serious
+     - A trip bench drives the extracted level through its pins: the
+       calibrated code is held, cal_en raised, VREF swept so the tap moves
+       15 mV either side of its level, and cmp read against rep and tap at
+       each firing. The schematic comparator benches are gone.
+     - comparator_trip at the five corners, comparator_offset and
+       comparator_mean_offset with ten samples at tt, all on the extracted
+       level
+   * - 35
+     - The plan for the drawn level cited its review before the review was
+       written, its finding numbers clashed with this table, and it gave
+       M1r as M1/8 plus 7.4 % where 7 of 52 fingers give 7.7 %.
+     - minor
+     - The findings are numbered on from 28 here, and the figure is 7.7 %
+       throughout.
+     - reading

@@ -17,11 +17,12 @@ LAYERS = {
     "nwell": (64, 20), "diff":  (65, 20), "tap":   (65, 44), "poly":  (66, 20),
     "licon": (66, 44), "li":    (67, 20), "mcon":  (67, 44), "m1":    (68, 20),
     "via1":  (68, 44), "m2":    (69, 20), "via2":  (69, 44), "m3":    (70, 20),
-    "via3":  (70, 44), "m4":    (71, 20), "nsdm":  (93, 44), "psdm":  (94, 20),
+    "via3":  (70, 44), "m4":    (71, 20), "via4":  (71, 44), "m5":    (72, 20),
+    "nsdm":  (93, 44), "psdm":  (94, 20),
     "npc":   (95, 20), "rpm":   (86, 20), "polyres": (66, 13), "capm": (89, 44),
 }
-TEXT = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
-METALS = ["li", "m1", "m2", "m3", "m4"]
+TEXT = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
+METALS = ["li", "m1", "m2", "m3", "m4", "m5"]
 
 # cut, size, space, margin inside both metals
 CUTS = {
@@ -29,6 +30,7 @@ CUTS = {
     "m1": ("via1", 0.15, 0.17, 0.085),
     "m2": ("via2", 0.20, 0.20, 0.085),
     "m3": ("via3", 0.20, 0.20, 0.09),
+    "m4": ("via4", 0.80, 0.80, 0.31),
 }
 
 GRID = 0.005
@@ -372,7 +374,7 @@ def mim(canvas, x1, y1, width, length):
 # signal net extracts in Magic with that net's whole diffusion as its
 # junction, so only vss dummies are shorted.
 
-M1_FINGERS, M1R_FINGERS, FINGER_W, FINGER_L = 52, 7, 2.08, 0.25
+M1_FINGERS, M1R_FINGERS, FINGER_W, FINGER_L = 56, 7, 2.08, 0.25
 PAIR_UNITS, SWITCH_W, SWITCH_L = 20, 2.0, 0.15   # two-finger units per switch
 M2R_FINGERS = 10
 DUMMIES = 4
@@ -458,13 +460,14 @@ def ptap(canvas, x1, y1, x2, y2, kind="p"):
 # ------------------------------------------------------------------------------
 # Load array
 # ------------------------------------------------------------------------------
-# Rcp, Rcn and the four R_rep units in one row of equal Rc units, dummies at
-# both ends. The loads sit in the middle and R_rep's units around them, so
-# the replica's string and the mean of the loads share one centroid.
+# One row of equal 400 ohm units with a dummy at each end. Rcp and Rcn are two
+# parallel units each, placed A B B A in the middle, and R_rep is two units
+# in series on either side of them, so all three groups share the row's
+# centre and R_rep stays exactly 4 Rc.
 
-RC_W, RC_L = 5.73, 2.25
+RC_W, RC_L = 2.85, 2.25
 RC_PITCH = 7.23
-RC_ORDER = ["dummy", "Rrep4", "Rrep3", "Rcp", "Rcn", "Rrep2", "Rrep1", "dummy"]
+RC_ORDER = ["dummy", "Rrep2", "Rcp", "Rcn", "Rcn", "Rcp", "Rrep1", "dummy"]
 
 
 def load_array(layout, yc):
@@ -476,7 +479,7 @@ def load_array(layout, yc):
         bottom, top = resistor(canvas, xc, yc, RC_W, RC_L)
         array.heads[n] = (xc, bottom, top)
     xs = [xc for xc, _, _ in array.heads.values()]
-    edge = RC_W / 2 + 1.4
+    edge = RC_PITCH / 2 + 0.65
     array.x1, array.x2 = xs[0] - edge, xs[-1] + edge
 
     # substrate tap under the array and beside both ends
@@ -493,21 +496,82 @@ def load_array(layout, yc):
         outer = xc + side * (RC_W / 2 - 0.02)
         canvas.box("m1", outer, tap_y - 0.41, outer - side * 1.0, top[3])
 
-    # series string and the joints between units
-    for a, b in ((1, 2), (5, 6)):
-        canvas.box("m1", array.heads[a][1][0], array.heads[a][1][1], array.heads[b][1][2], array.heads[a][1][3])
-    a, b = array.heads[2][2], array.heads[5][2]
-    canvas.box("m2", a[0], a[1] + 0.3, b[2], a[3] - 0.3)
-    for box in (a, b):
-        cuts(canvas, "via1", box[0], box[1] + 0.3, box[2], box[3] - 0.3, 0.15, 0.17, 0.085)
+    # R_rep's joint, on met2 under the load heads
+    joint = bottom_head[1] - 0.55
+    ends = [array.heads[n] for n, name in enumerate(RC_ORDER) if name.startswith("Rrep")]
+    for xc, bottom, _ in ends:
+        canvas.box("m1", bottom[0], joint - 0.2, bottom[2], bottom[3])
+        cuts(canvas, "via1", bottom[0], joint - 0.2, bottom[2], joint + 0.2, 0.15, 0.17, 0.085)
+    canvas.box("m2", ends[0][1][0], joint - 0.2, ends[-1][1][2], joint + 0.2)
 
-    # supply heads reach up to the vdd bus over the string's met2
+    # supply heads reach up to the vdd bus
     array.vdd_y = array.heads[0][2][3] + 1.6
-    for n in (3, 4, 6):
-        head = array.heads[n][2]
-        canvas.box("m1", head[0], head[1], head[2], array.vdd_y + 1.0)
-        stack(canvas, head[0], array.vdd_y, head[2], array.vdd_y + 1.0, "m1", "m3")
+    for n, name in enumerate(RC_ORDER):
+        if name in ("Rcp", "Rcn", "Rrep1"):
+            head = array.heads[n][2]
+            canvas.box("m1", head[0], head[1], head[2], array.vdd_y + 1.0)
+            stack(canvas, head[0], array.vdd_y, head[2], array.vdd_y + 1.0, "m1", "m3")
     array.y1, array.y2 = tap_y - 0.41, array.vdd_y + 1.0
+    array.canvas = canvas
+    return array
+
+
+# ------------------------------------------------------------------------------
+# Replica switch gate divider
+# ------------------------------------------------------------------------------
+# One row of ten equal 6 kohm units in series with a dummy at each end. The
+# chain runs up the first unit and zigzags on, so the enable pfet feeds the
+# first unit's bottom head, the tap is the joint above it and the last unit's
+# bottom head is on vss.
+
+DIVIDER_W, DIVIDER_L = 1.41, 24.85
+DIVIDER_UNITS = 10
+DIVIDER_PITCH = 1.8
+
+
+def divider_array(layout, x0, yc):
+    canvas = Canvas(layout, "gate_divider")
+    array = Row()
+    array.heads = []
+    for n in range(DIVIDER_UNITS + 2):
+        xc = snap(x0 + n * DIVIDER_PITCH)
+        bottom, top = resistor(canvas, xc, yc, DIVIDER_W, DIVIDER_L)
+        array.heads.append((xc, bottom, top))
+    edge = 1.75   # side taps 0.43 um clear of the rpm
+    array.x1, array.x2 = array.heads[0][0] - edge, array.heads[-1][0] + edge
+
+    # rpm, psdm and npc drawn once over the row
+    # The units stand closer than those layers' spacing, so the gaps between
+    # them are filled rather than left as slivers.
+    x1, x2 = array.heads[0][0] - DIVIDER_W / 2, array.heads[-1][0] + DIVIDER_W / 2
+    y1, y2 = yc - DIVIDER_L / 2, yc + DIVIDER_L / 2
+    for layer, side, end in (("rpm", 0.2, 2.28), ("psdm", 0.11, 2.19), ("npc", 0.095, 2.175)):
+        canvas.box(layer, x1 - side, y1 - end, x2 + side, y2 + end)
+
+    # substrate tap under the row and beside both ends
+    first_bottom, first_top = array.heads[0][1], array.heads[0][2]
+    tap_y = first_bottom[1] - 1.0
+    ptap(canvas, array.x1, tap_y - 0.41, array.x2, tap_y)
+    for x in (array.x1, array.x2 - 0.41):
+        ptap(canvas, x, tap_y, x + 0.41, first_top[3])
+    array.tap = (array.x1, tap_y - 0.41, array.x2, tap_y)
+
+    # chain joints, on the top heads after odd units and the bottom heads after even ones
+    for n in range(1, DIVIDER_UNITS):
+        side = 2 if n % 2 else 1
+        left, right = array.heads[n][side], array.heads[n + 1][side]
+        canvas.box("m1", left[0], left[1], right[2], left[3])
+
+    # last unit and dummies on vss
+    _, bottom, _ = array.heads[DIVIDER_UNITS]
+    canvas.box("m1", bottom[0], tap_y - 0.41, bottom[2], bottom[3])
+    for n, side in ((0, -1), (DIVIDER_UNITS + 1, 1)):
+        xc, bottom, top = array.heads[n]
+        outer = xc + side * (DIVIDER_W / 2 - 0.02)
+        canvas.box("m1", outer, tap_y - 0.41, outer - side * 1.0, top[3])
+
+    array.feed = array.heads[1][1]
+    array.tap_head = array.heads[1][2]
     array.canvas = canvas
     return array
 
@@ -696,6 +760,7 @@ def dac_block(layout, xc, y_top):
 
 LOGIC_SPACE = 2.4
 LOGIC_P_W = 1.0
+DIVIDER_SWITCH_FINGERS = 8   # the divider's enable pfet, 8/0.15
 
 
 def inverter(name_in, name_out, width=0.5, side="down"):
@@ -713,11 +778,9 @@ LOGIC = [
      [("cal_en", "p_pad", "down"), ("cal_on_b", "p_strip0", "up"), ("nand_mid", "n_strip1", "down")]),
     ((["en"], ["cal_on_b", "vdd"]), (["en"], ["nand_mid", "vss"]), 1.0, True, [],
      [("en", "p_pad", "down"), ("cal_on_b", "p_strip0", "up"), ("nand_mid", "n_strip0", "down")]),
-    inverter("cal_on_b", "cal_on", side="up"),
-    ((["cal_on_b"], ["lo_bias", "xrep_gate"]), (["cal_on"], ["lo_bias", "xrep_gate"]), 1.0, False, [0, 1],
-     [("cal_on_b", "p_pad", "up"), ("cal_on", "n_pad", "up"), ("lo_bias", "n_strip0", "down"), ("xrep_gate", "p_strip1", "up")]),
-    (None, (["cal_on_b"], ["xrep_gate", "vss"]), 0.5, False, [],
-     [("cal_on_b", "n_pad", "up"), ("xrep_gate", "n_strip0", "through")]),
+    (fingers(DIVIDER_SWITCH_FINGERS, "cal_on_b", "xrep_divider", "vdd"), (["cal_on_b"], ["xrep_gate", "vss"]), 0.5,
+     True, [], [("cal_on_b", "p_pad", "up"), ("xrep_gate", "n_strip0", "down")]
+     + [("xrep_divider", f"p_strip{index}", "up") for index in range(1, DIVIDER_SWITCH_FINGERS, 2)]),
 ]
 
 
@@ -733,8 +796,10 @@ def lanes_for(spans):
     return lanes
 
 
-def logic_block(layout, x0, y0, exits):
-    """exits: {net: x} where a net leaves its lane for the outside."""
+def logic_block(layout, x0, y0, exits, crossings=None):
+    """exits: {net: x} where a net leaves its lane for the outside.
+    crossings: {net: (x1, x2, lane side)} for a net that takes a lane across
+    the block without a pin in it."""
     canvas = Canvas(layout, "logic")
     block = Row()
     n_islands = [column[1] for column in LOGIC]
@@ -776,11 +841,6 @@ def logic_block(layout, x0, y0, exits):
                 x, y = strip(prow, n, int(place[-1])), riser_up
                 canvas.box("m2", x - 0.13, prow.rails["bottom", "local"] + LEVEL_FIRST, x + 0.13, y + 0.2)
                 via(canvas, x, y, "m2", "m4", 0.5, 0.5)
-            elif side == "through":
-                x, y = strip(nrow, n, int(place[-1])), riser_up
-                canvas.box("m2", x - 0.13, y0, x + 0.13, y + 0.2)
-                via(canvas, x, y, "m2", "m4", 0.5, 0.5)
-                side = "up"
             else:
                 x, y = strip(nrow, n, int(place[-1])), riser_down
                 canvas.box("m2", x - 0.13, y - 0.2, x + 0.13, y0 + n_width)
@@ -795,6 +855,9 @@ def logic_block(layout, x0, y0, exits):
             if pin_side == side:
                 a, b = spans.get(net, (x, x))
                 spans[net] = (min(a, x, exits.get(net, x)), max(b, x, exits.get(net, x)))
+        for net, (x1, x2, crossing_side) in (crossings or {}).items():
+            if crossing_side == side:
+                spans[net] = (x1, x2)
         index = lanes_for(spans)
         base = prow.tap_top + 1.6 if side == "up" else nrow.tap_bottom - 1.6
         for net, (x1, x2) in spans.items():
@@ -831,12 +894,15 @@ COLUMN_X   = 34.6    # inner capm edge of the side columns
 RG_W, RG_L = 1.41, 24.85
 RB_W, RB_L = 1.41, 11.82
 RB_X       = -1.0
+GATE_X     = 20.305  # gate port, kept where the level's script expects it whatever M1's width
 RG_X       = 60.5
 LO_BIAS_X  = 62.5
 SPINE_X    = 24.8    # vss spine beside the rows
 CORRIDOR_Y = 29.5    # vss corridor under the columns
 DAC_TOP    = 26.5
 LOGIC_X    = -12.0   # logic right of the switch row, so no riser of one crosses the other
+DIVIDER_X  = 37.8    # gate divider's first dummy, right of the replica gate riser
+DIVIDER_Y  = 10.0    # and its units' centre, between the logic lanes and the corridor
 RING_W     = 1.5
 PORTS = ["vdd", "vss", "rf", "gate", "lo_p", "lo_n", "lo_bias", "if_p", "if_n", "rep", "ibias", "en", "cal_en",
          "code4", "code3", "code2", "code1", "code0"]
@@ -859,23 +925,24 @@ def build(layout):
     for part in (gm, sw, loads):
         core.place(part.canvas)
 
-    for n, net in ((3, "if_p"), (4, "if_n")):
-        xc, bottom, _ = loads.heads[n]
-        _, y1, _, y2 = sw.buses[net]
-        stack(core, *bottom, "m1", "m4")
-        core.box("m4", xc - 1.5, y1, xc + 1.5, bottom[3])
-        cuts(core, "via3", xc - 1.5, y1, xc + 1.5, y2, 0.2, 0.2, 0.09)
+    for n, name in enumerate(RC_ORDER):
+        if name in ("Rcp", "Rcn"):
+            xc, bottom, _ = loads.heads[n]
+            _, y1, _, y2 = sw.buses["if_p" if name == "Rcp" else "if_n"]
+            stack(core, *bottom, "m1", "m4")
+            core.box("m4", xc - 1.2, y1, xc + 1.2, bottom[3])
+            cuts(core, "via3", xc - 1.2, y1, xc + 1.2, y2, 0.2, 0.2, 0.09)
 
     vdd_y = loads.vdd_y
     core.box("m3", loads.x1, vdd_y, loads.x2, vdd_y + 2.0)
     ck_top, _ = mim(core, -CAP_BIG / 2, vdd_y + 2.2, CAP_BIG, CAP_BIG)
 
     # replica node: M2r's bus, the top of R_rep and Ck's top plate
-    rep_x = loads.heads[1][0]
+    rep_x = loads.heads[RC_ORDER.index("Rrep2")][0]
     _, y1, _, y2 = sw.buses["rep"]
     core.box("m3", rep_x - 0.5, y1, sw.buses["rep"][0], y2)
     via(core, rep_x, (y1 + y2) / 2, "m3", "m4", 1.0, 0.6)
-    stack(core, *loads.heads[1][2], "m1", "m4")
+    stack(core, *loads.heads[RC_ORDER.index("Rrep2")][2], "m1", "m4")
     wire(core, "m4", [(rep_x, (y1 + y2) / 2), (rep_x, ck_top[1] + 3.0), (ck_top[0] + 1.0, ck_top[1] + 3.0)], 1.0)
     labels["rep"] = ("m4", (rep_x - 0.5, ck_top[1] + 2.5, rep_x + 0.5, ck_top[1] + 3.5))
 
@@ -935,8 +1002,8 @@ def build(layout):
     cc_top, cc_bottom = mim(core, 3.0, CORRIDOR_Y - 2.6 - CAP_BIG, CAP_BIG, CAP_BIG)
     xg = gm.links["gate"][1]
     via(core, xg, M1_Y + 1.0, "m2", "m4", 0.4, 0.8)
-    core.box("m4", xg - 0.5, cc_top[3] - 1.0, xg + 0.5, M1_Y + 1.4)
-    labels["gate"] = ("m4", (xg - 0.5, cc_top[3] + 0.5, xg + 0.5, cc_top[3] + 1.5))
+    core.box("m4", min(xg, GATE_X) - 0.5, cc_top[3] - 1.0, max(xg, GATE_X) + 0.5, M1_Y + 1.4)
+    labels["gate"] = ("m4", (GATE_X - 0.5, cc_top[3] + 0.5, GATE_X + 0.5, cc_top[3] + 1.5))
     port = LO_BIAS_X + 2 * RING_W + 3.0
     yo = (cc_bottom[1] + cc_bottom[3]) / 2
     core.box("m3", cc_bottom[2], yo - 0.5, port, yo + 0.5)
@@ -955,9 +1022,11 @@ def build(layout):
     exits = {gate: x for gate, (x, _) in stacks.items() if gate != "vss"}
     exits.update({net: ports_x for net in ("en", "cal_en", "code4", "code3", "code2", "code1", "code0")})
     exits.update({"ibias": switch.buses["ibias"][0] + 0.2, "mirror": switch.x2 + 0.4,
-                  "xrep_gate": COLUMN_X + 2.4, "lo_bias": -LO_BIAS_X})
-    trial = logic_block(db.Layout(), LOGIC_X, 0.0, exits)
-    logic = logic_block(layout, LOGIC_X, switch.y1 - 1.2 - trial.y2, exits)
+                  "xrep_gate": COLUMN_X + 2.4, "xrep_divider": DIVIDER_X + DIVIDER_PITCH})
+    # lo_bias keeps a lane of its own across the logic, though nothing there connects to it
+    crossings = {"lo_bias": (-LO_BIAS_X, LO_BIAS_X, "down")}
+    trial = logic_block(db.Layout(), LOGIC_X, 0.0, exits, crossings)
+    logic = logic_block(layout, LOGIC_X, switch.y1 - 1.2 - trial.y2, exits, crossings)
     core.place(logic.canvas)
 
     # switch gates from the logic's upper lanes
@@ -998,7 +1067,7 @@ def build(layout):
     xm, ym = dac.mirror_point
     wire(core, "m4", [(xl, M1_Y + 1.0), (xl, ym), (xm, ym)], 0.6)
 
-    # replica switch gate, from the transmission gate up the right side to the pair's rails
+    # replica switch gate, from the pull-down up the right side to the pair's rails
     lane = logic.lanes["xrep_gate"]
     xr = exits["xrep_gate"]
     xp = sw.links["xrep_gate"][1]
@@ -1008,15 +1077,28 @@ def build(layout):
     wire(core, "m4", [(xr, (lane[1] + lane[3]) / 2), (xr, crossing), (xp, crossing), (xp, yp)], 0.4)
     core.box("via3", xr - 0.1, (lane[1] + lane[3]) / 2 - 0.1, xr + 0.1, (lane[1] + lane[3]) / 2 + 0.1)
 
-    # lo_bias from the transmission gate to both R_g
+    # gate divider, fed from its enable pfet, tap on the replica gate riser
+    divider = divider_array(layout, DIVIDER_X, DIVIDER_Y)
+    core.place(divider.canvas)
+    lane = logic.lanes["xrep_divider"]
+    xd = exits["xrep_divider"]
+    feed = divider.feed
+    stack(core, *feed, "m1", "m4")
+    core.box("m4", xd - 0.2, (lane[1] + lane[3]) / 2 - 0.2, xd + 0.2, feed[1] + 0.4)
+    core.box("via3", xd - 0.1, (lane[1] + lane[3]) / 2 - 0.1, xd + 0.1, (lane[1] + lane[3]) / 2 + 0.1)
+    head = divider.tap_head
+    stack(core, *head, "m1", "m4")
+    core.box("m4", xr - 0.2, head[1], head[2], head[3])
+
+    # lo_bias across the logic's lanes to both R_g
     lane = logic.lanes["lo_bias"]
     yc = (lane[1] + lane[3]) / 2
-    core.box("m3", lane[2], lane[1], LO_BIAS_X + 0.3, lane[3])
+    core.box("m3", lane[2], lane[1], LO_BIAS_X + 2 * RING_W + 3.0, lane[3])
     for side in (-1, 1):
         x = side * LO_BIAS_X
         core.box("m4", x - 0.3, yc - 0.3, x + 0.3, bias_heads[side][3])
         via(core, x, yc, "m3", "m4", 0.6, 0.4)
-    labels["lo_bias"] = ("m4", (-LO_BIAS_X - 0.3, yc + 1.0, -LO_BIAS_X + 0.3, yc + 2.0))
+    labels["lo_bias"] = ("m3", (LO_BIAS_X + 2 * RING_W + 2.4, lane[1], LO_BIAS_X + 2 * RING_W + 3.0, lane[3]))
 
     # logic inputs at the left edge
     for net in ("en", "cal_en", "code4", "code3", "code2", "code1", "code0"):
@@ -1061,7 +1143,7 @@ def build(layout):
     via(core, prow.x1 - 0.8, prow.tap_top, "m1", "m3", 0.6, 0.5)
     tie("vdd", prow.x1 - 0.8, prow.tap_top, 0.5)
 
-    # vss: the rows through the spines and corridors, the columns and the logic
+    # vss: the rows through the spines and corridors, the columns, the logic and the gate divider
     for side in (-1, 1):
         xs = side * SPINE_X
         tops = [gm.tap_bottom, gm.tap_top, sw.tap_bottom, sw.tap_top, loads.tap[1] + 0.2]
@@ -1080,6 +1162,9 @@ def build(layout):
     tie("vss", nrow.x1 - 0.8, nrow.tap_bottom, 0.5)
     for tied in ties:
         tie(*tied)
+    xv, yv = divider.x2 - 1.0, (divider.tap[1] + divider.tap[3]) / 2
+    via(core, xv, yv, "m1", "m3", 0.8, 0.5)
+    tie("vss", xv, yv, 0.5, 1)
 
     # --------------------------------------------------------------------------
     # Port labels
@@ -1107,11 +1192,32 @@ def picture(gds, png):
     view.save_image(str(png), 900, 1000)
 
 
+def load_centroids():
+    """Each group of the load row with its units' places and its centroid's
+    offset from the row's centre, in um, from the drawn unit positions."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    array = load_array(layout, 0.0)
+    middle = (array.heads[0][0] + array.heads[len(RC_ORDER) - 1][0]) / 2
+    groups = {}
+    for n, name in enumerate(RC_ORDER):
+        group = "R_rep" if name.startswith("Rrep") else name
+        groups.setdefault(group, []).append((n + 1, array.heads[n][0]))
+    return {group: ([place for place, _ in units], sum(x for _, x in units) / len(units) - middle)
+            for group, units in groups.items()}
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the mixer core and write its GDS.")
     parser.add_argument("gds", nargs="?", default="build/layout/mixer_core.gds")
     parser.add_argument("--png", help="also write a picture of the layout here")
+    parser.add_argument("--centroids", action="store_true",
+                        help="print the load row's groups and their centroid offsets, and draw nothing")
     options = parser.parse_args()
+    if options.centroids:
+        for group, (places, offset) in load_centroids().items():
+            print(f"{group:7s} places {', '.join(map(str, places)):8s} centroid {offset:+.3f} um")
+        return
     layout = db.Layout()
     layout.dbu = 0.001
     build(layout)

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from analysis import tone as tone_tool
-from analysis.tone import tone
+from analysis.tone import tone, tone_ratio
 from analysis.waveform import AnalysisError, read, write
 
 CASES = Path(__file__).resolve().parent / "cases" / "analysis"
@@ -83,6 +83,33 @@ def test_gain_and_its_sign(capsys, mixer_waveform):
     name, value = figures(capsys, mixer_waveform, "--signal", "v(g)", "--freq", "1.9e9",
                           "--ref", "v(if_p)-v(if_n)", "--ref-freq", "100e6", "--from", "90e-9", "--to", "190e-9")
     assert value == pytest.approx(-expected, abs=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Complex ratio
+# ------------------------------------------------------------------------------
+
+def test_complex_ratio_keeps_magnitude_and_phase(tmp_path):
+    # the port lags the source by 0.3 rad at 0.4 of its amplitude, beside a larger LO tone
+    time = np.arange(8001) * STEP
+    source = 0.02 * np.cos(2 * np.pi * RF * time + 1.0)
+    port = 0.008 * np.cos(2 * np.pi * RF * time + 0.7) + 0.05 * np.sin(2 * np.pi * LO * time)
+    path = tmp_path / "port.txt"
+    write(path, ["time", "v(rf)", "v(rf_source)"], [time, port, source])
+    waveform = read(path)
+
+    ratio = tone_ratio(waveform, "v(rf)", "v(rf_source)", RF, 0, 40e-9)
+    assert ratio == pytest.approx(0.4 * np.exp(-0.3j), abs=1e-6)
+    inverse = tone_ratio(waveform, "v(rf_source)", "v(rf)", RF, 0, 40e-9)
+    assert inverse == pytest.approx(2.5 * np.exp(0.3j), abs=1e-5)
+
+
+def test_complex_ratio_over_a_silent_reference(tmp_path):
+    time = np.arange(8001) * STEP
+    path = tmp_path / "silent.txt"
+    write(path, ["time", "v(rf)", "v(rf_source)"], [time, 0.01 * np.cos(2 * np.pi * RF * time), 0 * time])
+    with pytest.raises(AnalysisError, match="reference tone is zero"):
+        tone_ratio(read(path), "v(rf)", "v(rf_source)", RF, 0, 40e-9)
 
 
 # ------------------------------------------------------------------------------

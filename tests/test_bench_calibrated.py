@@ -36,32 +36,36 @@ def test_assembly_replaces_the_kit_and_the_leaf_blocks(signoff_files):
     assert lines[0].startswith("pins:")
     assert lines[1] == f'.include "{header}"' and lines[2] == f'.include "{netlist}"'
     assert not any(line.startswith(".lib") for line in lines)
-    assert f'.include "{ROOT / "circuit" / "mixer.sp"}"' in lines
+    assert not any("circuit" in line for line in lines)
     assert f'.include "{ROOT / "bench" / "sources.sp"}"' in lines
 
 
-# lo_drive.sp reads the switch gates, which the flat extraction renames, on
-# the pair's schematic alone.
-PAIR_SCHEMATIC_DECKS = {"lo_drive.sp"}
+# Decks that wire blocks from their own schematics: lo_drive.sp reads the
+# switch gates, which the flat extraction renames, and core.sp belongs to
+# the core's configuration, whose run supplies the core alone.
+OWN_SCHEMATIC_DECKS = {"lo_drive.sp", "core.sp"}
+DRAWN = ["mixer", "mixer_core", "bias_dac", "transconductor", "switching_pair", "if_load", "replica",
+         "lo_bias", "reference_divider", "strongarm", "port_termination"]
 
 
-def test_every_deck_takes_the_core_from_the_run(signoff_files):
-    # one mixer_core in each run, the one in the run's netlist (extracted)
+def test_every_deck_takes_the_level_from_the_run(signoff_files):
+    # one mixer in each run, the one in the run's netlist (extracted)
     for deck in sorted((ROOT / "bench").glob("*.sp")):
-        if deck.name in PAIR_SCHEMATIC_DECKS:
+        if deck.name in OWN_SCHEMATIC_DECKS:
             continue
         text = calibrated.assemble(deck, {})
-        assert "mixer_core.sp" not in text and "blocks.sp" not in text, deck.name
-        assert "bias_dac.sp" not in text and "switching_pair.sp" not in text, deck.name
+        for block in DRAWN:
+            assert f"/circuit/{block}.sp" not in text, (deck.name, block)
 
 
-def test_schematic_core_only_on_request(signoff_files):
+def test_schematic_level_only_on_request(signoff_files):
     header, netlist = signoff_files
-    lines = calibrated.assemble(ROOT / "bench" / "noise_state.sp", {}, schematic_core=True).split("\n")
-    core = f'.include "{ROOT / "circuit" / "mixer_core.sp"}"'
-    assert lines.count(core) == 1
-    assert lines.index(core) > lines.index(f'.include "{netlist}"')
-    assert f'.include "{ROOT / "circuit" / "bias_dac.sp"}"' in lines
+    lines = calibrated.assemble(ROOT / "bench" / "noise_state.sp", {}, schematic_level=True).split("\n")
+    level = f'.include "{ROOT / "circuit" / "mixer.sp"}"'
+    assert lines.count(level) == 1
+    assert lines.index(level) > lines.index(f'.include "{netlist}"')
+    for block in DRAWN:
+        assert f'.include "{ROOT / "circuit" / f"{block}.sp"}"' in lines, block
 
 
 def test_parameters_come_last_so_they_win(signoff_files):
@@ -118,3 +122,18 @@ def test_figures_read_measures_and_skip_other_lines():
             "cycles = failed\n")
     found = calibrated.figures(text)
     assert found == {"code": 17.0, "drop_mv": 197.21}
+
+
+# ------------------------------------------------------------------------------
+# Replica tracking
+# ------------------------------------------------------------------------------
+
+def test_tracking_is_the_main_drop_over_the_replica_drop():
+    assert calibrated.tracking_pct(196.0, 200.0) == pytest.approx(-2.0)
+    assert calibrated.tracking_pct(200.0, 196.0) == pytest.approx(100 * 4 / 196)
+
+
+@pytest.mark.parametrize("main, replica", [(196.0, 0.0), (196.0, -200.0), (0.0, 200.0), (float("nan"), 200.0)])
+def test_tracking_refuses_drops_that_cannot_be_compared(main, replica):
+    with pytest.raises(calibrated.BenchError):
+        calibrated.tracking_pct(main, replica)

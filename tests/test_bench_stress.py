@@ -29,7 +29,7 @@ def test_classify(gate, sides, kind):
 
 def test_drawn_row_has_every_finger_inside_its_diffusion():
     found = stress.fingers(stress.load_script())
-    assert len(found) == 62
+    assert len(found) == 66
     # one continuous diffusion: SA + SB is the same for every finger
     spans = {round(sa + sb, 3) for _, sa, sb in found}
     assert len(spans) == 1

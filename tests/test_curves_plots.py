@@ -12,10 +12,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "curves"))
 
 import plots  # noqa: E402
+import port_sweep  # noqa: E402
 from analysis.waveform import write  # noqa: E402
 
-EXTRACTED = "* The cells of bench twotone\n* mixer_core, extracted by Magic\n.subckt mixer_core vdd vss\n.ends\n"
-SCHEMATIC = "* The cells of bench twotone\n* mixer_core\n.subckt mixer_core vdd vss\n.ends\n"
+EXTRACTED = "* The cells of bench twotone\n* mixer, extracted by Magic\n.subckt mixer vdd vss\n.ends\n"
+SCHEMATIC = "* The cells of bench twotone\n* mixer\n.subckt mixer vdd vss\n.ends\n"
+CORE_ONLY = "* The cells of bench twotone\n* mixer_core, extracted by Magic\n.subckt mixer_core vdd vss\n.ends\n"
 
 
 def values_file(out, lines):
@@ -77,12 +79,13 @@ def test_last_parameter_of_the_deck_counts(tmp_path):
 
 def test_netlist_source(tmp_path):
     (tmp_path / "cells.spice").write_text(EXTRACTED)
-    assert plots.netlist_source(tmp_path) == "extracted core"
+    assert plots.netlist_source(tmp_path) == "extracted analog level"
     (tmp_path / "cells.spice").write_text(SCHEMATIC)
-    assert plots.netlist_source(tmp_path) == "schematic core"
-    (tmp_path / "cells.spice").write_text("* nothing\n")
-    with pytest.raises(plots.CurveError):
-        plots.netlist_source(tmp_path)
+    assert plots.netlist_source(tmp_path) == "schematic analog level"
+    for text in ("* nothing\n", CORE_ONLY):
+        (tmp_path / "cells.spice").write_text(text)
+        with pytest.raises(plots.CurveError):
+            plots.netlist_source(tmp_path)
 
 
 # ------------------------------------------------------------------------------
@@ -184,3 +187,110 @@ def test_unknown_or_other_bench_fails(tmp_path):
         plots.post_settings("twotone", "intercept", config)
     with pytest.raises(plots.CurveError):
         plots.post_settings("wake", "settling", config)
+
+
+# ------------------------------------------------------------------------------
+# Port sweep
+# ------------------------------------------------------------------------------
+
+POLE_HZ   = 400e6
+FLAT_GAIN = 6.0
+
+# |Gamma| at 1.85 GHz and its change to 2.0 GHz, so that the worst return loss
+# falls at the top of the band at tt and ff_hot and at the bottom at ss_cold
+REFLECTION = {"tt": (0.06, 0.01), "ss_cold": (0.12, -0.03), "ff_hot": (0.05, 0.004)}
+
+
+def port_gain_db(f_rf):
+    return FLAT_GAIN - 10 * np.log10(1 + ((f_rf - port_sweep.F_LO) / POLE_HZ) ** 2)
+
+
+def port_gamma(corner, f_rf):
+    first, change = REFLECTION[corner]
+    return (first + change * (f_rf - 1.85e9) / 0.15e9) * np.exp(-1.3j)
+
+
+def port_run(folder, corner, f_rf, code, deck_f_rf=None):
+    """One run of port_tones.sp, 60 to 100 ns at 10 ps."""
+    run = folder / port_sweep.run_name(f_rf)
+    run.mkdir(parents=True)
+    time = 60e-9 + np.arange(4001) * 10e-12
+    gamma = port_gamma(corner, f_rf)
+    emf = 6.3e-3 * np.cos(2 * np.pi * f_rf * time)
+    port = abs(1 + gamma) / 2 * 6.3e-3 * np.cos(2 * np.pi * f_rf * time + np.angle(1 + gamma))
+    gate = 0.8 + 2e-3 * np.cos(2 * np.pi * f_rf * time + 0.4)
+    differential = (2e-3 * 10 ** (port_gain_db(f_rf) / 20) * np.cos(2 * np.pi * (f_rf - port_sweep.F_LO) * time)
+                    + 0.11 * np.sin(2 * np.pi * port_sweep.F_LO * time))
+    common = 1.4 + 0.002 * np.cos(2 * np.pi * port_sweep.F_LO * time)
+    write(run / port_sweep.TONES, ["time", "v(if_p)", "v(if_n)", "v(xdut.gate)", "v(rf)", "v(rf_source)"],
+          [time, common + differential / 2, common - differential / 2, gate, port, emf])
+    (run / port_sweep.DECK.name).write_text(f".param f_rf=1.9e9\n.param code={code}\n.param f_rf={deck_f_rf or f_rf}\n")
+
+
+def port_sweep_out(out, corners=plots.PORT_CORNERS, shift=None, deck_f_rf=None):
+    """Runs of the port sweep with their logs. shift moves one printed
+    figure, (corner, name, dB). deck_f_rf sets another f_rf in the 1.9 GHz deck."""
+    for index, corner in enumerate(corners):
+        folder = out / "spec" / "port_sweep" / corner
+        code = 11 + index
+        for f_rf in port_sweep.frequencies():
+            port_run(folder, corner, f_rf, code, deck_f_rf if f_rf == 1.9e9 else None)
+
+        losses = {f_rf: -20 * np.log10(abs(port_gamma(corner, f_rf))) for f_rf in port_sweep.RF_BAND}
+        worst = min(losses, key=losses.get)
+        figures = {"code": code, "cycles": 25}
+        figures |= {port_sweep.gain_name(f_rf): port_gain_db(f_rf) for f_rf in port_sweep.RF_GAIN}
+        figures |= {port_sweep.return_loss_name(f_rf): loss for f_rf, loss in losses.items()}
+        figures |= {"worst_return_loss_db": losses[worst], "worst_return_loss_mhz": worst / 1e6,
+                    "lo_feedthrough_differential_mv": 110.0, "lo_feedthrough_common_mv": 2.0}
+        if corner == "tt":
+            figures |= {"flat_gain_db": FLAT_GAIN, "pole_mhz": POLE_HZ / 1e6,
+                        "if_1db_mhz": POLE_HZ / 1e6 * np.sqrt(10 ** 0.1 - 1), "fit_error_db": 0.0}
+        if shift and shift[0] == corner:
+            figures[shift[1]] += shift[2]
+        (folder / "command.log").write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
+        (folder / "cells.spice").write_text(SCHEMATIC)
+
+
+def test_port_sweep_is_recomputed_and_checked(tmp_path):
+    port_sweep_out(tmp_path)
+    ports = plots.port_runs(tmp_path)
+    assert [ports[corner]["code"] for corner in plots.PORT_CORNERS] == [11, 12, 13]
+    assert ports["tt"]["figures"]["worst_return_loss_mhz"] == 1950
+    assert ports["ss_cold"]["figures"]["worst_return_loss_mhz"] == 1850
+    assert ports["ss_cold"]["figures"]["worst_return_loss_db"] == pytest.approx(-20 * np.log10(0.12), abs=1e-3)
+    assert ports["tt"]["figures"]["pole_mhz"] == pytest.approx(400.0, rel=1e-6)
+    assert ports["tt"]["figures"]["lo_feedthrough_common_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert "pole_mhz" not in ports["ff_hot"]["figures"]
+
+
+@pytest.mark.parametrize("shift", [("ff_hot", "return_loss_1900mhz_db", 0.5), ("tt", "if_1db_mhz", -2.0),
+                                   ("ss_cold", "lo_feedthrough_common_mv", 2.0)])
+def test_port_figure_that_disagrees_fails(tmp_path, shift):
+    port_sweep_out(tmp_path, shift=shift)
+    with pytest.raises(plots.CurveError, match=shift[1]):
+        plots.port_runs(tmp_path)
+
+
+def test_port_run_at_another_frequency_fails(tmp_path):
+    port_sweep_out(tmp_path, deck_f_rf=1.95e9)
+    with pytest.raises(plots.CurveError, match="f_rf"):
+        plots.port_runs(tmp_path)
+
+
+def test_port_sweep_missing_a_corner_fails(tmp_path):
+    port_sweep_out(tmp_path, corners=["tt", "ss_cold"])
+    with pytest.raises(plots.CurveError, match="ff_hot"):
+        plots.port_runs(tmp_path)
+
+
+def test_port_section_states_the_figures(tmp_path):
+    port_sweep_out(tmp_path)
+    text = "\n".join(plots.port_section(plots.port_runs(tmp_path), "schematic analog level"))
+    assert "| 2.000 | 200 | 5.03 | 5.03 |" in text
+    assert "G0 = 6.00 dB and fp = 400 MHz" in text
+    # -1 dB falls at 204 MHz, above the last IF point
+    assert "at 204 MHz of IF, beyond the highest IF measured" in text
+    assert "| worst | 23.52 at 1950 MHz | 18.42 at 1850 MHz | 25.57 at 1950 MHz |" in text
+    assert "Every gain lies inside the window of 3 to 9 dB." in text
+    assert "| ss_cold | 12 | 110.0 | 2 |" in text

@@ -48,7 +48,7 @@ def test_table_gives_min_typ_max_and_worst(tmp_path):
                                  "gain,ss_cold,7.5,dB,schematic\n")
     rows = {"gain": {"name": "gain", "figure": "gain.gain_db", "min": 3, "max": 9}}
     line = characteristics.table(rows, characteristics.read_values(path)).splitlines()[2]
-    assert line == "| gain | 3 to 9 | 4.9 | 5.8 | 7.5 | dB | ss_cold | extracted core |"
+    assert line == "| gain | 3 to 9 | 4.9 | 5.8 | 7.5 | dB | ss_cold | extracted analog level |"
 
 
 def test_sampled_typ_is_the_mean_of_tt_samples(tmp_path):

@@ -3,7 +3,7 @@
 umamixcal is a self-calibrating single-balanced downconversion mixer for the
 1.9 GHz burst receiver of a low-power SKY130 radio. RF at 1.9 GHz is mixed
 with an LO at 1.8 GHz to an IF of 100 MHz. A common-source transconductor M1,
-biased as the output device of a 52:3 mirror, feeds an nfet switching pair
+biased as the output device of a 56:3 mirror, feeds an nfet switching pair
 whose drains are loaded by res_high_po resistors Rc and MIM filters.
 
 The gain follows G = (2/pi) gm (Rc || rDS || 1/sC). Calibration holds the

@@ -6,7 +6,7 @@ Self-calibrating single-balanced downconversion mixer, SKY130
 
 umamixcal converts RF at 1.9 GHz to an IF of 100 MHz with an LO at 1.8 GHz,
 for the burst receiver of a low-power SKY130 radio. A common-source
-transconductor M1 is the output device of a 52:3 current mirror fed by a
+transconductor M1 is the output device of a 56:3 current mirror fed by a
 5-bit current DAC. Its drain current is steered by an nfet switching pair
 into two res_high_po loads Rc, filtered by MIM capacitors. The conversion
 gain follows
@@ -55,7 +55,7 @@ transconductor, the switching pair, the IF loads and the replica leg.
          |           |               |                  +---- tap
  if_p ---+           +--- if_n       +---- rep        5 units
          |           |               |                  |
- lo_p -||- M2       M3 -||- lo_n    M2r -- lo_bias     vref
+ lo_p -||- M2       M3 -||- lo_n    M2r -- 0.9 vdd     vref
           \         /                |
             tail                    M1r -- mirror      rep, tap --> StrongARM --> cmp
              |                                                          |

@@ -27,7 +27,8 @@ The changes were made one at a time at tt.
 | M1 108/0.25, M_ref 5.4/0.25 | 0.34 V / 0.61 V | 7.2 % |
 | lo_bias 3/4 VDD (four 4.5 kohm units) | 0.47 V / 0.73 V | 6.3 % |
 
-M1r is M1/8 plus 7.4 % to cover the remaining rise. After the fix the
+M1r was made M1/8 plus 7.4 % to cover the remaining rise (7.7 % once it
+became seven of M1's 52 fingers in the drawn core). After the fix the
 replica leg reads within 1.1 % of the main drop with the LO running, and the
 calibrated gain at tt is 6.1 dB at code 17.
 
