@@ -55,15 +55,19 @@ def corner_params(header):
 def assemble(deck, params, conditions=None, schematic_level=False, text=None, schematic_blocks=()):
     """The deck's body on this run's models and cells, with params set last.
     conditions (temp, vdd) replace the corner's own, for drift runs. The level
-    comes from the run's netlist, extracted, unless schematic_level is set.
+    comes from the run's netlist, extracted, unless schematic_level is set,
+    which puts the level's schematics ahead of that netlist.
     schematic_blocks adds the schematics of blocks that a deck wires itself.
     text, when given, stands for the deck's own text."""
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     lines = (deck.read_text() if text is None else text).split("\n")
-    body = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
+    body = [lines[0], f'.include "{header}"']
+    # ngspice keeps the first of two subcircuits of one name, so the
+    # schematic level goes ahead of the run's netlist
     if schematic_level:
         body += [f'.include "{ROOT / "circuit" / f"{name}.sp"}"' for name in SCHEMATIC_LEVEL]
+    body.append(f'.include "{netlist}"')
     body += [f'.include "{ROOT / "circuit" / f"{name}.sp"}"' for name in schematic_blocks]
     if conditions:
         body += [f".temp {conditions[0]}", f".param vdd={conditions[1]}"]

@@ -339,7 +339,9 @@ read. Every finding below was measured in those runs.
        Magic.
      - minor
      - None in the project, since the label is the sign-off command's. It
-       stands in signoff/pending as a tool row.
+       stood in signoff/pending as a tool row until the analog level became
+       the one drawn leaf; the label now reads "configured", and the row
+       has left the list.
      - the datasheet names each figure's netlist from the benches' cell
        lists
    * - 27
@@ -359,7 +361,8 @@ read. Every finding below was measured in those runs.
      - None. They are already mirror images about the row's centre, and
        with one unit each no order cancels a gradient between them.
        Splitting them would change their head resistance and break R_rep =
-       4 Rc.
+       4 Rc. Reversed by finding 29: the argument was wrong, and the loads
+       are now split.
      - reading
 
 6 Review of the second and third releases
@@ -460,3 +463,16 @@ the table above. No requirement was eased.
      - The findings are numbered on from 28 here, and the figure is 7.7 %
        throughout.
      - reading
+   * - 36
+     - The first CI run on the drawn level left the stretch row
+       noise_figure unmeasured at every corner. The noise estimate runs
+       on the level's schematics, which its decks included after the run's
+       netlist; ngspice keeps the first of two subcircuits named mixer, so
+       the extracted level stood, and the probes of the switch gates found
+       no node. The sign-off prints a stretch row that gives no value as a
+       note, so the run still passed.
+     - minor
+     - The schematics of the level are included ahead of the run's
+       netlist, which the sign-off requires a bench to read.
+     - a test of the deck's include order; noise_figure measured at the
+       five corners in the next CI run

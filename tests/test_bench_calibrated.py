@@ -63,7 +63,8 @@ def test_schematic_level_only_on_request(signoff_files):
     lines = calibrated.assemble(ROOT / "bench" / "noise_state.sp", {}, schematic_level=True).split("\n")
     level = f'.include "{ROOT / "circuit" / "mixer.sp"}"'
     assert lines.count(level) == 1
-    assert lines.index(level) > lines.index(f'.include "{netlist}"')
+    # ngspice keeps the first definition, so the schematics stand first
+    assert lines.index(level) < lines.index(f'.include "{netlist}"')
     for block in DRAWN:
         assert f'.include "{ROOT / "circuit" / f"{block}.sp"}"' in lines, block
 

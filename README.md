@@ -22,50 +22,64 @@ sequence, the model and what the runs leave out.
 ## 1 Results
 
 The figures come from one CI run of 2026-12-25 on a clean clone of commit
-c2686ab (`bash .ci/run` with an empty HOME, which ends with `signoff run -j
-8` on signoff/mixer.toml and signoff/mixer_core.toml). Both configurations
-ended SIGNOFF PASS, and every one of the four planted faults was caught. An
-earlier CI run on commit 0ed5973, before the row replica_stress was added,
-gave the same values for every other row, and a last one on commit 7db3ddd,
-after two bench scripts were made to share code with calibrated.py, gave the
-same values in both files.
+CICOMMIT (`bash .ci/run` with an empty HOME, which ends with `signoff run -j
+8` on signoff/mixer.toml, signoff/mixer_analog.toml and
+signoff/mixer_core.toml). All three configurations ended SIGNOFF PASS, and
+every one of the five planted faults was caught. Every row of
+signoff/mixer.toml ran on the analog level extracted from its layout
+(each run's cells.spice holds "mixer, extracted by Magic"), apart from the
+noise estimate, which runs on the level's schematics, and the controller's
+rows. An earlier CI run on commit cb84b53 gave the same values for every
+row, but left the noise estimate unmeasured (section 5 of
+doc/design_review.rst, finding 36).
 Section 5 of the datasheet gives every row with its minimum, typical and
 maximum, written by doc/characteristics.py from that run's values.csv files.
 The main rows are given below.
 
 | row | limit | least | greatest | worst at | source |
 |---|---|---|---|---|---|
-| conversion_gain (calibrated) | 3 to 9 dB | 4.99 dB | 7.08 dB | ss_hot, ss_cold | extracted core, every corner |
-| model_agreement | at most 0.5 dB | 0.04 dB | 0.24 dB | ff_cold | model against the extracted core, every corner |
-| model_gain | 3 to 9 dB | 4.97 dB | 6.95 dB | ff_hot | model, every corner |
-| cal_drop | 160 to 240 mV | 195 mV | 207 mV | tt | extracted core with the co-simulated routed controller, 10 samples a corner |
-| wake_time | at most 200 ns | 97 ns | 117 ns | ss_cold | extracted core, every corner |
-| lo_rf_isolation | at least 30 dB | 99.6 dB | 103.7 dB | ss_hot | extracted core, every corner |
-| powerdown_current | at most 10 uA | 0.89 uA | 0.89 uA | ff_hot | extracted core, routed controller as kit cells |
+| conversion_gain (calibrated) | 3 to 9 dB | 5.13 dB | 7.30 dB | ss_hot, ff_cold | extracted analog level, every corner |
+| analog_gain (signoff/mixer_analog.toml) | 3 to 9 dB | 5.13 dB | 7.30 dB | ss_hot, ff_cold | extracted analog level, every corner |
+| replica_tracking | -2 to 2 % | -0.89 % | +0.14 % | ff_hot | extracted analog level, every corner |
+| comparator_offset, comparator_mean_offset | at most 8 mV (3 sigma), -2 to 2 mV (mean) | 7.12 mV | 0.09 mV | tt | drawn comparator through the level's pins, 10 samples |
+| model_agreement | at most 0.5 dB | 0.07 dB | 0.26 dB | ff_cold | model against the extracted level, every corner |
+| cal_drop | 160 to 240 mV | 193 mV | 206 mV | ss_hot | extracted level with the co-simulated routed controller, 10 samples a corner |
+| wake_time | at most 200 ns | 98 ns | 120 ns | ss_cold | extracted level, every corner |
+| lo_rf_isolation | at least 30 dB | 101.1 dB | 104.4 dB | ss_hot | extracted level, every corner |
+| powerdown_current | at most 10 uA | 1.26 uA | 1.26 uA | ff_hot | extracted level, routed controller as kit cells |
 | logic_bench, logic_reset | 0 | 0 | 0 | | RTL and routed netlist in Icarus |
 | setup_slack, hold_slack | at least 0 ns | 7.83 ns, 0.25 ns | | slow, fast | routed netlist, OpenROAD |
-| replica_stress | -2 to 2 % | -0.64 % | -0.40 % | ss_cold | each drawn finger of M1, M1r and M_ref with its SA and SB, every corner |
+| replica_stress (signoff/mixer_core.toml) | -2 to 2 % | -0.62 % | -0.39 % | ss_cold | each drawn finger of M1, M1r and M_ref with its SA and SB, every corner |
+
+replica_tracking holds the main path's per-side drop (VDD less the mean of
+if_p and if_n over the gain window, LO and RF running, stored code) within
+2 % of the replica's drop from the same calibration. It failed at both fast
+corners (-2.1 and -3.0 %) until M1 was made 56 fingers, so that M1r's seven
+are exactly M1/8, and M2r's gate was raised during calibration to 9/10 of
+VDD by a divider in the core, so that the replica tail sits where the LO
+holds the main tail. The cause and the three recorded attempts are in
+doc/notes/replica-tracking.md.
 
 The planted faults are patches that the sign-off applies to a copy. Their
 first lines say that each is a deliberate test bug.
 
 | fault | patch | caught by |
 |---|---|---|
-| swapped_comparator | the comparator's inputs swapped in circuit/mixer.sp | conversion_gain |
+| swapped_comparator | the comparator's inputs swapped in circuit/mixer.sp and in layout/mixer.py alike, so LVS matches; the level is drawn again | conversion_gain |
 | inverted_bit_decision | the SAR's bit decision inverted in the controller's RTL | logic_bench |
-| if_load_rc_halved | the load row's end units wired in parallel with Rc, in if_load.sp and the layout script alike, so LVS matches | model_gain |
-| layout_load_unit | a load unit's supply end moved onto the replica string in the layout script | lvs (signoff/mixer_core.toml) |
+| if_load_rc_halved | the four load units at the former 200 ohm width, in if_load.sp and the core's layout script alike, so LVS matches; both GDS files drawn again | model_gain |
+| layout_load_unit | an Rcn unit's output end moved onto the replica string in the core's layout script | lvs (signoff/mixer_core.toml) |
+| layout_comparator_inputs | rep and tap crossed at the comparator's inputs in layout/mixer.py alone | lvs (signoff/mixer_analog.toml) |
 
-The pending list (signoff/pending, printed by CI) holds the missed stretch
-row noise_figure (an estimate of 15.2 to 19.0 dB against 14 dB) and one
-tool row: the sign-off's spec table of signoff/mixer.toml labels every row
-"on the schematic", while each run's cells.spice holds the core extracted
-by Magic. The datasheet names each figure's netlist from the benches' cell
-lists instead.
+The pending list (signoff/pending, printed by CI) holds one item, the
+missed stretch row noise_figure (an estimate of 15.0 to 18.8 dB against 14 dB on the level's schematics).
+The tool row on the spec table's netlist label left the list: with the
+analog level as the one drawn leaf, the sign-off labels every row's netlist
+"configured", and each run's cells.spice names the extraction.
 
 The real-number model (model/mixer_model.sv) takes gm, rDS and the pair's
 commutation factor from the blocks' schematics and Rc and C from the
-extracted core, at each corner and at the code that the transistors
+extracted level, at each corner and at the code that the transistors
 calibrate to in the same run (bench/model.py). The controller's bench
 (bench/logic_tb.sv) closes the loop through the model's replica and a
 comparator with a stated offset, on the RTL and on the routed netlist.
@@ -75,13 +89,16 @@ comparator with a stated offset, on the RTL and on the routed netlist.
 The core (mixer_core: bias DAC, transconductor, switching pair, IF loads and
 replica leg) is drawn by layout/mixer_core.py with klayout.db and measures
 137.3 by 145.1 um with its met4 supply rings. Its matched groups are placed
-as follows.
+as follows. The centroid offsets of the load row are printed by
+`python3 layout/mixer_core.py --centroids` from the script's own
+coordinates, along the row from its centre.
 
 | group | arrangement |
 |---|---|
-| M1, M1r and M_ref | one continuous diffusion of 2.08/0.25 fingers: 4 vss dummies, 26 of M1, M1r's 7 with its middle finger on the row's centre, M_ref's 3, 26 of M1, 4 vss dummies; off dummies close the odd counts |
+| M1, M1r and M_ref | one continuous diffusion of 2.08/0.25 fingers: 4 vss dummies, 28 of M1, M1r's 7 with its middle finger on the row's centre, M_ref's 3, 28 of M1, 4 vss dummies; off dummies close the odd counts |
 | M2, M3 | two-finger units in ABBA order on each side of M2r's 10 fingers, over M1r, in one diffusion closed by off dummies on the tail |
-| Rc and R_rep | one row of equal Rc units: dummy, R_rep 4 and 3, Rcp, Rcn, R_rep 2 and 1, dummy |
+| Rcp, Rcn and R_rep | one row of eight equal units (w 2.85, l 2.25, 399.9 ohm): dummy, R_rep, Rcp, Rcn, Rcn, Rcp, R_rep, dummy. Rcp and Rcn are two units in parallel each, R_rep two in series; the centroid offsets are dummy 0.000, R_rep 0.000, Rcp 0.000 and Rcn 0.000 um |
+| M2r's gate divider | ten equal 6 kohm res_high_po units in one row with a dummy at each end |
 | DAC | four rows of 12 pfet units with the code switches below them, every unit's point mirror in its own group |
 
 Every finger of the matched devices is contacted at both ends and the gate
@@ -96,14 +113,53 @@ on the committed layout. The budget is 20 fF each.
 |---|---|---|
 | lo_p | none extracted | none extracted |
 | lo_n | none extracted | none extracted |
-| switch gate gate_p | 0.028 fF | none extracted |
-| switch gate gate_n | 0.026 fF | none extracted |
+| switch gate gate_p | 0.030 fF | none extracted |
+| switch gate gate_n | 0.028 fF | none extracted |
 
 The largest capacitances on M1's gate are C_c's own fringe to rf (85 fF), vss
-(32 fF) and the mirror node (11 fF). The sign-off extraction carries no
+(35 fF) and the mirror node (12 fF). The sign-off extraction carries no
 diffusion-edge stress, so the stress match of M1, M1r and M_ref rests on the
-layout (doc/notes/diffusion-stress.md). A picture of the layout is in
+layout (doc/notes/diffusion-stress.md). A picture of the core is in
 doc/layout.png.
+
+### 1.2 Drawn analog level
+
+layout/mixer.py draws the analog level (circuit/mixer.sp) around the core's
+cell, which it places from layout/mixer_core.py without copying its
+drawing: the StrongARM comparator and the reference divider above the core,
+the LO bias below it and the RF termination at its right edge beside the rf
+pin. Every pin of circuit/mixer.sp is on the cell's edge, and gate, rep and
+tap are labelled so that the flat extraction keeps their names. The level
+measures 160.0 by 302.0 um (48320 um2, the sign-off's figure
+mixer.area_um2) and passes DRC and LVS (signoff/mixer_analog.toml). A
+picture is in doc/layout-level.png.
+
+| group | arrangement |
+|---|---|
+| comparator input pair | one diffusion of 4/1 fingers in two-finger units, A B B A (A A B B B B A A by finger), with an off dummy at each end, on the cell's axis |
+| sampling capacitors | one row of half units on one vss bottom plate: dummy, A, B, B, A, dummy |
+| latch and reset devices | each p-side device with its n-side image mirrored about the input pair's axis |
+| reference divider | one row: dummy, R6, R4, R1, R2, R3, R5, dummy; the tap joins R1 and R2 at the row's centre, with R4 and R3, then R6 and R5, placed symmetrically about it; R1 keeps its half-LSB lengthening (l 88.0 against 85.6 um) |
+| LO bias | one row: dummy, bottom unit 3, top unit, bottom units 1 and 2, dummy; the top unit as near the centroid of the three below it as four places allow |
+| rep and tap | a matched pair of lines from the core and the divider to the comparator's inputs, with vss shields beside them, away from lo_p, lo_n and the switch gates |
+
+The extracted capacitance from the LO nets and the switch gates to rep,
+tap, the comparator's held nodes and M1's gate is given below, read from
+build/extracted/mixer.spice (`signoff extract signoff/mixer_analog.toml
+mixer`) on the committed layout. The budget is 20 fF each.
+
+| from | to rep | to tap | to held_p, held_n | to gate |
+|---|---|---|---|---|
+| lo_p | none extracted | none extracted | none extracted | none extracted |
+| lo_n | none extracted | none extracted | none extracted | none extracted |
+| switch gate gate_p | 0.39 fF | none extracted | none extracted | 0.030 fF |
+| switch gate gate_n | 0.41 fF | none extracted | none extracted | 0.028 fF |
+
+The switch gates reach rep through the replica's drain stripes in the
+core, where the replica switch stands between M2 and M3. The largest
+capacitances on rep and tap are to vdd (89 and 87 fF, the supply ends of
+R_rep and the divider) and vss (30 and 26 fF, the shields); rep and tap
+share 0.35 fF.
 
 ## 2 Use
 
@@ -117,9 +173,11 @@ make test    # the project's own tests, then signoff run on every configuration
 `make` alone routes the controller (`make flow`, flow/run.sh through the
 ORFS flow into build/flow), compiles its routed netlist for co-simulation
 (Icarus), writes that netlist as SPICE of the kit's cells, compiles the
-model's gain run and builds the core's GDS (build/layout/mixer_core.gds).
-One bench at one corner is run with `signoff sim signoff/mixer.toml BENCH
---corner tt`, on the extracted core, or on its schematic with `--schematic`.
+model's gain run and builds the GDS of the core and of the analog level
+(build/layout/mixer_core.gds, build/layout/mixer.gds). `make layout-png`
+draws doc/layout.png and doc/layout-level.png from them. One bench at one
+corner is run with `signoff sim signoff/mixer.toml BENCH --corner tt`, on
+the extracted analog level, or on its schematics with `--schematic`.
 
 The sweeps too long for CI are make targets that rewrite their records in
 doc/, misses included. Each takes `CURVES_JOBS` cores (default 2). On a
@@ -166,14 +224,14 @@ a 10 ps step with KLU.
 | folder | contents |
 |---|---|
 | circuit | one hand-written subcircuit a leaf block, mixer_core.sp and mixer.sp |
-| layout | mixer_core.py, the klayout.db script that draws the core |
+| layout | mixer_core.py and mixer.py, the klayout.db scripts that draw the core and, around it, the analog level |
 | bench | ngspice decks, the bench scripts (calibrated.py, model.py, logic.py, stress.py, noise_estimate.py) and the controller's bench around the model |
-| analysis | tone, compression, intercept, extrapolation, noise and settling measurements |
+| analysis | tone, compression, intercept, extrapolation, noise, settling, reflection and pole measurements |
 | model | the real-number model and its gain run |
 | rtl | the calibration controller and its co-simulation wrapper |
 | flow | the controller's ORFS configuration, constraints, run script and timing bench |
 | synth | the converter from the routed netlist to kit-cell SPICE |
-| signoff | the locked limits, the two configurations and the pending list |
+| signoff | the locked limits, the three configurations and the pending list |
 | crossings, curves | the crossing corners and the recorded sweeps, run outside CI |
 | doc | the datasheet and its table writer, the design review, the records of the sweeps, the plots and the design-failure notes |
 | tests | the project's own tests, their cases and the planted faults |
