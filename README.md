@@ -181,16 +181,18 @@ the extracted analog level, or on its schematics with `--schematic`.
 
 The sweeps too long for CI are make targets that rewrite their records in
 doc/, misses included. Each takes `CURVES_JOBS` cores (default 2). On a
-clean clone of commit 0ed5973 with `CURVES_JOBS=8` and an empty HOME, `make
-twotone` took 166 s, `make gain-code` 327 s, `make curves` 315 s and `make
-crossings` 408 s, and `make sim` 69 s after the CI run had built the
-controller, the model and the core in that clone.
+clean clone of commit cb84b53 with `CURVES_JOBS=8` and an empty HOME, run
+one after another after the CI run of that clone, `make curves` took 516 s,
+`make crossings` 349 s, `make twotone` 155 s and `make gain-code` 338 s,
+and `make sim` 61 s. Each record names that commit "with uncommitted
+changes": the changes were the records that the targets before it had
+rewritten in doc/.
 
 | target | record | what it runs |
 |---|---|---|
 | `make twotone` | doc/twotone.md, doc/twotone.png | the two-tone sweep at tt, IM3 and fundamental against input power, with the intercept |
 | `make gain-code` | doc/gain-code.md, doc/gain-code.png | gain against code at the five corners, from the transistors, with each corner's calibrated code |
-| `make curves` | doc/curves.md, doc/gain-rf.png, doc/wake.png, doc/calibration.png | gain against RF power, the wake transient and one calibration's trace at tt |
+| `make curves` | doc/curves.md, doc/gain-rf.png, doc/wake.png, doc/calibration.png, doc/port.png | gain against RF power, the wake transient and one calibration's trace at tt; gain against IF at 50 to 200 MHz with the -1 dB IF, the RF return loss from 1.85 to 1.95 GHz and the LO feedthrough at the IF pins, at tt, ss_cold and ff_hot |
 | `make crossings` | doc/crossings.md | calibration and gain at the six crossing corners under mismatch |
 
 The project needs these tools on the machine: ngspice 45 with d_cosim and

@@ -22,8 +22,9 @@ the DAC in 25 cycles of a 20 MHz clock. The code is kept in flops behind a
 clock gate, so the mixer wakes from power-down with its gain and without a
 new calibration.
 
-The IP is delivered as hand-written SPICE (circuit/), the drawn core as a
-klayout.db script (layout/mixer_core.py), the controller as synthesizable
+The IP is delivered as hand-written SPICE (circuit/), the drawn core and the
+drawn analog level around it as two klayout.db scripts (layout/mixer_core.py,
+layout/mixer.py), the controller as synthesizable
 SystemVerilog routed through the stock OpenROAD flow (rtl/, flow/), and a
 real-number model (model/mixer_model.sv).
 
@@ -31,22 +32,24 @@ real-number model (model/mixer_model.sv).
 
 - Conversion gain of 3 to 9 dB at every process, supply and temperature
   corner after calibration, held by the specification's rows on the
-  extracted layout of the core.
+  extracted layout of the whole analog level.
 - Calibration within 25 cycles of a 20 MHz clock, with the trimmed replica
   drop within 40 mV of 200 mV under mismatch, comparator offset included.
-- Power-down below 1 uA with the code kept, and a wake to within 1 dB of the
+- Power-down near 1.3 uA with the code kept, and a wake to within 1 dB of the
   final IF amplitude in about 100 ns.
-- LO-to-RF isolation near 100 dB with a balanced LO, about 64 dB with 0.5 dB
+- LO-to-RF isolation near 100 dB with a balanced LO, about 63 dB with 0.5 dB
   and 5 degrees of LO imbalance.
-- 3.9 mW from 1.8 V while active.
+- 4.0 mW from 1.8 V while active.
 - No feedback amplifier and no self-biased block, so no stability or
   start-up condition applies.
 
 ## 3 Block diagram
 
-The diagram shows the analog level (circuit/mixer.sp) and the controller
-beside it. The drawn core (mixer_core) holds the bias DAC, the
-transconductor, the switching pair, the IF loads and the replica leg.
+The diagram shows the analog level (circuit/mixer.sp, drawn by
+layout/mixer.py) and the controller beside it. The drawn core (mixer_core)
+holds the bias DAC, the transconductor, the switching pair, the IF loads and
+the replica leg with its switch-gate divider; the level adds the comparator,
+the reference divider, the LO bias and the RF termination.
 
 ```
  vdd ----+-----------+---------------+------------------+
@@ -98,8 +101,8 @@ The controller (rtl/calibration_controller.sv) has these pins of its own.
 The switch gates sit at the lo_bias level (about three quarters of VDD) and
 swing with the LO through 1 pF. At 0 dBm per port they peak at the figures
 below, against vss and against the tail, from the lo_drive bench on the
-pair's schematic (`signoff sim signoff/mixer.toml lo_drive --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot` on commit 0ed5973). The sign-off runs no
+schematics of the pair and the LO bias (`signoff sim signoff/mixer.toml
+lo_drive --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on commit 0e1287e). The sign-off runs no
 row on that bench.
 
 | corner | gate peak to vss | gate peak to tail |
@@ -122,7 +125,7 @@ IBIAS sets the DAC's unit current (IBIAS/2) and is sunk by the chip's bias
 block. The calibration absorbs 9 to 11 uA with every mismatch sample off both
 rails of the code (doc/crossings.md). The pin sits below VDD by the Vsg of
 the DAC's diode units and the drop of their switch copy. Its lowest voltage
-in the CI run of section 5 is 0.296 V, at ss_cold (1.62 V, -40 C) with 10 uA
+in the CI run of section 5 is 0.297 V, at ss_cold (1.62 V, -40 C) with 10 uA
 (figure ibias_v of the calibration bench, over every mismatch sample), which
 the sink must allow. The pin's voltage at 11 uA is not recorded.
 
@@ -181,8 +184,8 @@ The drawn core alone, from its own configuration in the same run:
 
 The curves below come from the recorded make targets, whose pages name the
 runs (doc/gain-code.md, doc/twotone.md, doc/curves.md), not from CI. They
-are drawn by curves/plots.py on the extracted core, and each curve's figure
-is checked against the one its bench printed.
+are drawn by curves/plots.py on the extracted analog level, and each curve's
+figure is checked against the one its bench printed.
 
 Gain against code at the five corners, with the code that each corner
 calibrates to (`make gain-code`):
@@ -209,9 +212,34 @@ comparator's decisions (`make curves`):
 
 ![calibration trace](calibration.png)
 
-The drawn core (`make layout-png`):
+Gain against IF at tt, the RF port's return loss at tt, ss_cold and
+ff_hot, and the LO feedthrough at the IF pins (`make curves`, port sweep on
+the extracted level at the stored code, commit cb84b53, doc/curves.md
+section 3):
+
+![gain against IF and RF return loss](port.png)
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gain at IF 50, 100, 150, 200 MHz | 6.41, 6.21, 5.91, 5.52 dB | 7.53, 7.27, 6.87, 6.37 dB | 5.67, 5.53, 5.30, 5.01 dB |
+| IF where the fitted single pole is 1 dB below its low-IF gain G0 | 206 MHz | 177 MHz | 243 MHz |
+| RF return loss, 1.85 to 1.95 GHz, worst | 20.55 dB at 1.95 GHz | 19.21 dB at 1.95 GHz | 19.10 dB at 1.95 GHz |
+| LO feedthrough at 1.8 GHz, differential | 114.0 mV peak | 101.0 mV peak | 131.6 mV peak |
+| LO feedthrough at 1.8 GHz, common mode | 0.008 mV peak | 0.006 mV peak | 0.012 mV peak |
+
+The -1 dB IF lies beyond the highest IF measured (200 MHz) at tt and ff_hot,
+so it rests on the fit there. The differential LO feedthrough is a property
+of the single-balanced topology: the pair commutates the DC tail current, so
+each IF pin carries the LO's fundamental, which the 1 pF IF capacitors only
+partly filter; only a double-balanced core would cancel it. A following IF
+stage filters it (1.8 GHz against an IF of 100 MHz). The common mode
+cancels to within microvolts because the two sides are matched.
+
+The drawn core and the drawn analog level (`make layout-png`):
 
 ![layout of the core](layout.png)
+
+![layout of the analog level](layout-level.png)
 
 ## 7 Calibration
 
@@ -250,7 +278,7 @@ tap_schematic about 204.3 mV in the model bench), which centres the trimmed
 drop on 200 mV. The remaining error is within half an LSB either way plus
 the comparator's offset, whose mean and three-sigma spread have rows of
 their own. Over the CI run's mismatch samples the trimmed drop lies within
-195 to 207 mV (cal_drop in section 5).
+193 to 206 mV (cal_drop in section 5).
 
 ### 7.3 Clock
 
@@ -288,26 +316,26 @@ as the table shows.
 | gm, rDS | M1 on the blocks' schematics, at the tail's average voltage with the LO running (model_tail.sp, model_m1.sp) |
 | k | a 30 ns transient of the pair's schematic with an ideal tail current and the capacitance that M1 adds there (model_pair.sp) |
 | mirror gain | the tail's average current over the DAC's current, same runs |
-| Rc, C_if | the extracted core at its IF ports with en low (model_port.sp) |
+| Rc, C_if | the extracted analog level at its IF ports with en low (model_port.sp) |
 | R_load, C_load | the benches' IF load, 2 kohm and 1 pF per side |
 | i_unit, n_base | the DAC's current at codes 0 and 31 on the schematics (model_replica.sp) |
 | R_drop, tau_rep | the replica drop over the DAC's current at the stored code, and the replica node's RC (model_replica.sp) |
 
 The bench then runs the model in Icarus and the extracted transistors'
 gain transient at the same code, and prints the model's gain_db and
-gain_error_db, the model less the transistors. model_agreement holds the
-error to 0.5 dB at every corner, and model_gain holds the model's gain to 3
-to 9 dB. Rc of the model is the extracted core's, so a fault in the load
+gain_error_db, the magnitude of the model's gain less the transistors'.
+model_agreement holds the error to 0.5 dB at every corner, and model_gain holds the model's gain to 3
+to 9 dB. Rc of the model is the extracted level's, so a fault in the load
 resistors moves the model's gain. The CI run of section 5 gave the
 parameters and gains below.
 
 | corner | code | gm | rDS | k | Rc | C_if | model | transistors | error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 11 | 18.53 mS | 2.78 kohm | 0.982 | 200.2 ohm | 1.16 pF | 5.70 dB | 5.78 dB | 0.08 dB |
-| ss_cold | 11 | 20.03 mS | 2.30 kohm | 0.982 | 222.1 ohm | 1.29 pF | 6.95 dB | 7.08 dB | 0.13 dB |
-| ss_hot | 9 | 15.48 mS | 2.82 kohm | 0.971 | 232.1 ohm | 1.29 pF | 5.03 dB | 4.99 dB | 0.04 dB |
-| ff_cold | 15 | 24.01 mS | 2.38 kohm | 0.990 | 168.8 ohm | 1.04 pF | 6.74 dB | 6.98 dB | 0.24 dB |
-| ff_hot | 13 | 18.77 mS | 2.96 kohm | 0.983 | 176.3 ohm | 1.04 pF | 4.97 dB | 5.06 dB | 0.09 dB |
+| tt | 10 | 19.50 mS | 2.67 kohm | 0.983 | 199.7 ohm | 1.17 pF | 6.11 dB | 6.22 dB | 0.10 dB |
+| ss_cold | 9 | 20.59 mS | 2.31 kohm | 0.981 | 221.2 ohm | 1.30 pF | 7.16 dB | 7.27 dB | 0.11 dB |
+| ss_hot | 7 | 15.86 mS | 2.87 kohm | 0.969 | 231.2 ohm | 1.30 pF | 5.20 dB | 5.13 dB | 0.07 dB |
+| ff_cold | 13 | 24.87 mS | 2.33 kohm | 0.991 | 168.7 ohm | 1.05 pF | 7.04 dB | 7.30 dB | 0.26 dB |
+| ff_hot | 12 | 19.80 mS | 2.83 kohm | 0.984 | 176.3 ohm | 1.05 pF | 5.41 dB | 5.53 dB | 0.12 dB |
 
 The model leaves out compression, noise, LO feedthrough and the change of
 gm with code, and puts M1's rDS across the load as the reference's equation
@@ -352,10 +380,13 @@ applies.
   which carry no junction areas, so their drain junction leakage is not in
   the power-down current, and the routed wires' capacitance is not in the
   SPICE netlist either.
-- Magic extracts capacitance only, so the core's wire resistance and
+- Magic extracts capacitance only, so the level's wire resistance and
   inductance are not simulated. The noise figure is an estimate from
-  frozen-state .noise runs on the core's schematic, because ngspice has no
-  periodic noise analysis.
+  frozen-state .noise runs on the analog level's schematics, because
+  ngspice has no periodic noise analysis.
+- The model's gm, rDS and commutation factor come from the blocks'
+  schematics (section 8), and lo_drive runs on the schematics of the pair
+  and the LO bias; every row's bench runs on the extracted level.
 - The extraction carries no diffusion-edge (LOD) stress. M1, M1r and M_ref
   are drawn for matched stress instead, and the row replica_stress holds
   the stress's shift of the M1 to M1r ratio from each finger's drawn SA and
