@@ -101,7 +101,9 @@ def table(rows, values):
         bench = row["figure"].split(".")[0]
         statistic = row.get("statistic")
         kind = "stretch, " if row.get("stretch") else ""
-        samples = f", {row['samples']} samples a corner" if row.get("samples") else ""
+        corners = row.get("corners", [])
+        where = f"at {corners[0]}" if len(corners) == 1 else "a corner"
+        samples = f", {row['samples']} samples {where}" if row.get("samples") else ""
         lines.append("| {} | {} | {} | {} | {} | {} | {} | {}{}{}{} |".format(
             name, limit_text(row), number(min(numbers)),
             number(sum(typical) / len(typical)) if typical else "", number(max(numbers)), found[0][2],

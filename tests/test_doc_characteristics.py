@@ -58,6 +58,16 @@ def test_sampled_typ_is_the_mean_of_tt_samples(tmp_path):
     assert "| 196 | 200 | 204 |" in line
 
 
+def test_samples_name_a_single_corner(tmp_path):
+    path = values_file(tmp_path, "offset,tt sample 1,-3,mV,layout\noffset,tt sample 2,4,mV,layout\n")
+    row = {"name": "offset", "figure": "comparator.trip_mv", "max": 8, "samples": 2}
+    every = characteristics.table({"offset": row}, characteristics.read_values(path)).splitlines()[2]
+    one = characteristics.table({"offset": row | {"corners": ["tt"]}},
+                                characteristics.read_values(path)).splitlines()[2]
+    assert every.endswith(", 2 samples a corner |")
+    assert one.endswith(", 2 samples at tt |")
+
+
 def test_row_without_a_value_fails(tmp_path):
     path = values_file(tmp_path, "gain,tt,5.8,dB,schematic\n")
     rows = {"wake": {"name": "wake", "figure": "wake.wake_ns", "max": 200}}

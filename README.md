@@ -22,7 +22,7 @@ sequence, the model and what the runs leave out.
 ## 1 Results
 
 The figures come from one CI run of 2026-12-25 on a clean clone of commit
-CICOMMIT (`bash .ci/run` with an empty HOME, which ends with `signoff run -j
+f791876 (`bash .ci/run` with an empty HOME, which ends with `signoff run -j
 8` on signoff/mixer.toml, signoff/mixer_analog.toml and
 signoff/mixer_core.toml). All three configurations ended SIGNOFF PASS, and
 every one of the five planted faults was caught. Every row of
@@ -200,26 +200,27 @@ Icarus support, Icarus Verilog 13, Yosys, OpenROAD with the ORFS flow under
 `$FLOW_HOME`, KLayout with its Python module (`$PYTHON_EXE`), Magic and
 Netgen, Python 3 with numpy and pytest (matplotlib for the curves), the
 SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges
-every row of the specification, runs DRC and LVS and extracts the core. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that every failure is on the pending list.
+every row of the specification, runs DRC and LVS and extracts the core and
+the analog level. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 The pins and their tolerances are in section 4 of the datasheet.
 
 ## 3 Run time
 
-The CI run of section 1 took 21 min 35 s on this 8-core machine with an
-empty HOME (the earlier one 23 min 39 s, the last one 23 min 3 s). The flow took 65 s with 8
-threads, the project's own tests about a minute, the spec check of
-signoff/mixer.toml 1000 s and its three planted faults 181 s, and
-signoff/mixer_core.toml about 50 s (DRC 6 s, LVS 2 s, extraction 2 s, the
-core bench 36 s). The longest single bench run was the compression
-staircase, 277 s with its calibration at one corner, followed by the wake
-transient (174 s) and the powerdown bench (173 s). These are wall-clock
-times of runs that shared the machine, read from the run folders. The
-extracted core holds about three times the devices of its schematic,
-because every finger is a device of its own, so the long transients run at
-a 10 ps step with KLU.
+The CI run of section 1 took 26 min 14 s on this 8-core machine with an
+empty HOME (the earlier one on commit cb84b53 26 min 52 s). The flow took
+56 s with 8 threads, the project's own tests about a minute, the spec check
+of signoff/mixer.toml 1186 s and its three planted faults 186 s,
+signoff/mixer_analog.toml about 90 s (DRC 8 s, LVS 2 s, extraction 2 s, the
+gain bench 70 s, its fault 5 s) and signoff/mixer_core.toml about 65 s (DRC
+7 s, LVS 3 s, extraction 3 s, the core and stress benches 50 s). The longest
+single bench run was the compression staircase, 286 s with its calibration
+at ss_hot, followed by the wake transient (165 s at ff_hot). These are
+wall-clock times of runs that shared the machine, read from the run
+folders. The extracted level holds about three times the devices of its
+schematics, because every finger is a device of its own, so the long
+transients run at a 10 ps step with KLU.
 
 ## 4 Layout of the repository
 

@@ -134,50 +134,59 @@ the sink must allow. The pin's voltage at 11 uA is not recorded.
 The table gives every row of the sign-off with its limit. The stretch rows
 (iip3 and noise_figure) gate nothing, and the noise figure is an estimate
 from frozen-state .noise runs, because ngspice has no periodic noise
-analysis. The rows after noise_figure, and core_gain of the drawn core, are
-the project's own and hold the cases of the design reviews.
+analysis. The rows after noise_figure, and replica_stress of the drawn
+core, are the project's own and hold the cases of the design reviews;
+core_gain and analog_gain are the specification's rows on the drawn core
+and the drawn analog level alone.
 
 <!-- characteristics: begin -->
-<!-- written by doc/characteristics.py from the values of the CI run of commit c2686ab on 2026-12-25 (clean clone, .ci/run with an empty HOME) -->
+<!-- written by doc/characteristics.py from the values of the CI run of commit f791876 on 2026-12-25 (clean clone, .ci/run with an empty HOME) -->
 
-The figures below are from the CI run of commit c2686ab on 2026-12-25 (clean clone, .ci/run with an empty HOME). Min and max run over the corners and mismatch samples that each row names, typ is the nominal tt part, and where names the case nearest a limit. A sampled row's typ is the mean of its tt samples. Limits are the specification's or the project's own.
+The figures below are from the CI run of commit f791876 on 2026-12-25 (clean clone, .ci/run with an empty HOME). Min and max run over the corners and mismatch samples that each row names, typ is the nominal tt part, and where names the case nearest a limit. A sampled row's typ is the mean of its tt samples. Limits are the specification's or the project's own.
 
 | row | limit | min | typ | max | unit | where | source |
 |---|---|---|---|---|---|---|---|
-| conversion_gain | 3 to 9 | 4.99 | 5.78 | 7.08 | dB | ss_cold | extracted core |
-| input_p1db | at least -15 | -5.79 | -4.16 | -2.76 | dBm | ss_cold | extracted core |
-| lo_rf_isolation | at least 30 | 99.6 | 101 | 104 | dB | ss_hot | extracted core |
-| active_power | at most 9 | 3.89 | 3.89 | 3.89 | mW | tt | extracted core |
-| powerdown_current | at most 10 | 0.889 |  | 0.889 | uA | ff_hot | extracted core, controller as kit cells |
-| wake_time | at most 200 | 97 | 107 | 117 | ns | ss_cold | extracted core |
-| cal_cycles | at most 40 | 25 | 25 | 25 | cycles | tt sample 1 | extracted core, 10 samples a corner |
-| cal_drop | 160 to 240 | 195 | 203 | 207 | mV | tt sample 7 | extracted core, 10 samples a corner |
-| model_agreement | at most 0.5 | 0.0446 | 0.0803 | 0.236 | dB | ff_cold | model |
-| function_typical | 3 to 9 | 6.61 | 6.61 | 6.61 | dB | tt | extracted core |
+| conversion_gain | 3 to 9 | 5.13 | 6.22 | 7.3 | dB | ff_cold | extracted analog level |
+| input_p1db | at least -15 | -5.68 | -4.12 | -2.71 | dBm | ss_cold | extracted analog level |
+| lo_rf_isolation | at least 30 | 101 | 103 | 104 | dB | ss_hot | extracted analog level |
+| active_power | at most 9 | 3.98 | 3.98 | 3.98 | mW | tt | extracted analog level |
+| powerdown_current | at most 10 | 1.26 |  | 1.26 | uA | ff_hot | extracted analog level, controller as kit cells |
+| wake_time | at most 200 | 98 | 108 | 120 | ns | ss_cold | extracted analog level |
+| cal_cycles | at most 40 | 25 | 25 | 25 | cycles | tt sample 1 | extracted analog level, 10 samples a corner |
+| cal_drop | 160 to 240 | 193 | 200 | 206 | mV | ss_hot sample 6 | extracted analog level, 10 samples a corner |
+| model_agreement | at most 0.5 | 0.0706 | 0.104 | 0.259 | dB | ff_cold | model |
+| function_typical | 3 to 9 | 7.24 | 7.24 | 7.24 | dB | tt | extracted analog level |
 | logic_bench | at most 0 | 0 | 0 | 0 | failures | tt | RTL and routed netlist |
 | logic_reset | at most 0 | 0 | 0 | 0 | outputs | tt | RTL and routed netlist |
 | route_violations | at most 0 | 0 | 0 | 0 | violations | tt | routed netlist |
 | setup_slack | at least 0 | 7.83 | 7.83 | 7.83 | ns | tt | routed netlist |
 | hold_slack | at least 0 | 0.249 | 0.249 | 0.249 | ns | tt | routed netlist |
-| iip3 | at least -6 | 3.22 | 3.22 | 3.22 | dBm | tt | stretch, extracted core |
-| noise_figure | at most 14 | 15.2 | 17.3 | 19 | dB | ff_hot | stretch, estimate, core schematic |
-| kept_code_gain | 3 to 9 | 4.99 |  | 6.98 | dB | ss_hot | extracted core |
-| gain_mismatch | 3 to 9 | 4.74 |  | 7.23 | dB | ss_hot sample 6 | extracted core, 10 samples a corner |
-| dac_headroom | 1 to 30 | 7 | 11.5 | 18 | code | ss_hot sample 1 | extracted core, 10 samples a corner |
-| gain_lo_low | 3 to 9 | 4.81 |  | 4.81 | dB | ss_hot | extracted core |
-| replica_stress | -2 to 2 | -0.643 | -0.481 | -0.403 | % | ss_cold | drawn fingers with the kit's stress model |
-| model_gain | 3 to 9 | 4.97 | 5.7 | 6.95 | dB | ff_hot | model |
-| isolation_imbalanced | at least 30 | 63.8 | 64.1 | 64.6 | dB | ss_hot | extracted core |
-| isolation_floor | at least 50 | 306 | 306 | 315 | dB | ss_hot | extracted core |
-| comparator_trip | -3 to 3 | 0 | 0 | 0 | mV | tt | schematic |
-| comparator_offset | at most 8 | -4.78 |  | 4.58 | mV | tt, 3sigma of 10 samples | schematic, 10 samples a corner, 3sigma |
-| comparator_mean_offset | -2 to 2 | -0.1 |  | -0.1 | mV | tt, mean of 10 samples | schematic, 10 samples a corner, mean |
+| iip3 | at least -6 | 3.53 | 3.53 | 3.53 | dBm | tt | stretch, extracted analog level |
+| noise_figure | at most 14 | 15 | 17.1 | 18.8 | dB | ff_hot | stretch, estimate, schematics of the analog level |
+| kept_code_gain | 3 to 9 | 5.38 |  | 7.3 | dB | ff_cold | extracted analog level |
+| gain_mismatch | 3 to 9 | 4.98 |  | 7.57 | dB | ff_cold sample 1 | extracted analog level, 10 samples a corner |
+| dac_headroom | 1 to 30 | 5 | 9.7 | 16 | code | ss_hot sample 6 | extracted analog level, 10 samples a corner |
+| gain_lo_low | 3 to 9 | 4.97 |  | 4.97 | dB | ss_hot | extracted analog level |
+| replica_tracking | -2 to 2 | -0.891 | -0.41 | 0.142 | % | ff_hot | extracted analog level |
+| model_gain | 3 to 9 | 5.2 | 6.11 | 7.16 | dB | ss_cold | model |
+| isolation_imbalanced | at least 30 | 63.2 | 63.5 | 64.1 | dB | ss_hot | extracted analog level |
+| isolation_floor | at least 50 | 304 | 311 | 311 | dB | ff_hot | extracted analog level |
+| comparator_trip | -3 to 3 | -0.108 | -0.108 | 0.383 | mV | ss_cold | extracted analog level |
+| comparator_offset | at most 8 | -6.95 |  | 7.12 | mV | tt, 3sigma of 10 samples | extracted analog level, 10 samples at tt, 3sigma |
+| comparator_mean_offset | -2 to 2 | 0.0856 |  | 0.0856 | mV | tt, mean of 10 samples | extracted analog level, 10 samples at tt, mean |
 
 The drawn core alone, from its own configuration in the same run:
 
 | row | limit | min | typ | max | unit | where | source |
 |---|---|---|---|---|---|---|---|
-| core_gain | 3 to 9 | 5.51 | 6.6 | 7.94 | dB | ss_cold | extracted core alone |
+| core_gain | 3 to 9 | 6.13 | 7.22 | 8.54 | dB | ss_cold | extracted core alone |
+| replica_stress | -2 to 2 | -0.624 | -0.467 | -0.39 | % | ss_cold | drawn fingers with the kit's stress model |
+
+The drawn analog level, from its own configuration in the same run:
+
+| row | limit | min | typ | max | unit | where | source |
+|---|---|---|---|---|---|---|---|
+| analog_gain | 3 to 9 | 5.13 | 6.22 | 7.3 | dB | ff_cold | extracted analog level |
 <!-- characteristics: end -->
 
 ## 6 Typical curves
