@@ -9,26 +9,17 @@ import math
 
 import numpy as np
 
+from analysis.extrapolation import fit_line, points
 from analysis.waveform import AnalysisError
 
 
 def single_pole(frequencies, gains_db):
     """(G0 in dB, pole frequency) of the single pole nearest the gains."""
-    try:
-        frequencies = np.asarray(frequencies, dtype=float)
-        gains_db = np.asarray(gains_db, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise AnalysisError(f"a point of the pole fit is not a number: {error}") from None
-    if frequencies.ndim != 1 or frequencies.shape != gains_db.shape:
-        raise AnalysisError(f"{frequencies.size} frequencies and {gains_db.size} gains do not pair up")
-    if frequencies.size < 2:
-        raise AnalysisError("a pole fit needs at least 2 points")
-    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(gains_db))):
-        raise AnalysisError("a point of the pole fit is not a finite number")
-    if np.any(frequencies <= 0) or np.unique(frequencies).size != frequencies.size:
-        raise AnalysisError("the pole fit needs distinct positive frequencies")
+    frequencies, gains_db = points(frequencies, gains_db)
+    if np.any(frequencies <= 0):
+        raise AnalysisError("the pole fit needs positive frequencies")
 
-    slope, offset = np.polyfit(frequencies ** 2, 10 ** (-gains_db / 10), 1)
+    slope, offset = fit_line(frequencies ** 2, 10 ** (-gains_db / 10))
     if not (offset > 0 and slope > 0):
         raise AnalysisError("the gain does not fall with frequency as a single pole does")
     return 10 * math.log10(1 / offset), math.sqrt(offset / slope)

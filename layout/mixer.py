@@ -37,6 +37,16 @@ def resistor_row(canvas, x0, yc, lengths, width=UNIT_W, pitch=UNIT_PITCH):
     return units
 
 
+def named_row(canvas, yc, order, lengths):
+    """A resistor row whose end units are dummies and the others named by order.
+    Returns every unit, the named ones, and their bottom and top heads by name."""
+    units = resistor_row(canvas, 3.05, yc, lengths)
+    unit = dict(zip(order[1:-1], units[1:-1]))
+    low = {name: heads[1] for name, heads in unit.items()}
+    top = {name: heads[2] for name, heads in unit.items()}
+    return units, unit, low, top
+
+
 def bridge(canvas, heads, y1, y2):
     """A met2 strap across heads at one height, with via1 down onto the first and last."""
     canvas.box("m2", heads[0][0], y1, heads[-1][2], y2)
@@ -88,10 +98,7 @@ def draw_reference_divider(layout):
     block = Row()
     yc = DIVIDER_YC
     lengths = [DIVIDER_L1 if name == "XR1" else DIVIDER_L for name in DIVIDER_ORDER]
-    units = resistor_row(canvas, 3.05, yc, lengths)
-    unit = dict(zip(DIVIDER_ORDER[1:-1], units[1:-1]))
-    low = {name: heads[1] for name, heads in unit.items()}
-    top = {name: heads[2] for name, heads in unit.items()}
+    units, _, low, top = named_row(canvas, yc, DIVIDER_ORDER, lengths)
 
     # guard ring, its bottom strip under the vss strap
     ring = (0.5, 0.5, 24.15, yc + 47.91)
@@ -228,10 +235,7 @@ def draw_lo_bias(layout):
     canvas = Canvas(layout, "lo_bias")
     block = Row()
     yc = BIAS_YC
-    units = resistor_row(canvas, 3.05, yc, [BIAS_L] * len(BIAS_ORDER))
-    unit = dict(zip(BIAS_ORDER[1:-1], units[1:-1]))
-    low = {name: heads[1] for name, heads in unit.items()}
-    top = {name: heads[2] for name, heads in unit.items()}
+    units, unit, low, top = named_row(canvas, yc, BIAS_ORDER, [BIAS_L] * len(BIAS_ORDER))
 
     # guard ring
     ring = (0.5, 0.5, snap(units[-1][0] + UNIT_W / 2 + GUARD_GAP + GUARD_W),

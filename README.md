@@ -54,7 +54,8 @@ The main rows are given below.
 replica_tracking holds the main path's per-side drop (VDD less the mean of
 if_p and if_n over the gain window, LO and RF running, stored code) within
 2 % of the replica's drop from the same calibration. It failed at both fast
-corners (-2.1 and -3.0 %) until M1 was made 56 fingers, so that M1r's seven
+corners (-2.1 and -3.0 % on the extracted core, in the runs recorded in
+doc/notes/replica-tracking.md) until M1 was made 56 fingers, so that M1r's seven
 are exactly M1/8, and M2r's gate was raised during calibration to 9/10 of
 VDD by a divider in the core, so that the replica tail sits where the LO
 holds the main tail. The cause and the three recorded attempts are in
@@ -89,17 +90,26 @@ comparator with a stated offset, on the RTL and on the routed netlist.
 The core (mixer_core: bias DAC, transconductor, switching pair, IF loads and
 replica leg) is drawn by layout/mixer_core.py with klayout.db and measures
 137.3 by 145.1 um with its met4 supply rings. Its matched groups are placed
-as follows. The centroid offsets of the load row are printed by
-`python3 layout/mixer_core.py --centroids` from the script's own
-coordinates, along the row from its centre.
+as follows.
 
 | group | arrangement |
 |---|---|
-| M1, M1r and M_ref | one continuous diffusion of 2.08/0.25 fingers: 4 vss dummies, 28 of M1, M1r's 7 with its middle finger on the row's centre, M_ref's 3, 28 of M1, 4 vss dummies; off dummies close the odd counts |
+| M1, M1r and M_ref | one continuous diffusion of 2.08/0.25 fingers, in the order 4 vss dummies, 28 of M1, an off dummy, 2 of M_ref, M1r's 7 with its middle finger on the row's centre, an off dummy, 1 of M_ref, an off dummy, 28 of M1 and 4 vss dummies |
 | M2, M3 | two-finger units in ABBA order on each side of M2r's 10 fingers, over M1r, in one diffusion closed by off dummies on the tail |
-| Rcp, Rcn and R_rep | one row of eight equal units (w 2.85, l 2.25, 399.9 ohm): dummy, R_rep, Rcp, Rcn, Rcn, Rcp, R_rep, dummy. Rcp and Rcn are two units in parallel each, R_rep two in series; the centroid offsets are dummy 0.000, R_rep 0.000, Rcp 0.000 and Rcn 0.000 um |
+| Rcp, Rcn and R_rep | one row of eight equal units (w 2.85, l 2.25, 399.9 ohm) in the order dummy, R_rep, Rcp, Rcn, Rcn, Rcp, R_rep, dummy, with Rcp and Rcn two units in parallel each and R_rep two in series |
 | M2r's gate divider | ten equal 6 kohm res_high_po units in one row with a dummy at each end |
 | DAC | four rows of 12 pfet units with the code switches below them, every unit's point mirror in its own group |
+
+The load row's centroid offsets below are printed by `python3
+layout/mixer_core.py --centroids` from the script's own coordinates, along
+the row from its centre.
+
+| group | places in the row | centroid offset |
+|---|---|---|
+| dummy | 1, 8 | 0.000 um |
+| R_rep | 2, 7 | 0.000 um |
+| Rcp | 3, 6 | 0.000 um |
+| Rcn | 4, 5 | 0.000 um |
 
 Every finger of the matched devices is contacted at both ends and the gate
 rails are joined in metal at both ends of each row. The LO nets run on the
@@ -136,11 +146,11 @@ picture is in doc/layout-level.png.
 
 | group | arrangement |
 |---|---|
-| comparator input pair | one diffusion of 4/1 fingers in two-finger units, A B B A (A A B B B B A A by finger), with an off dummy at each end, on the cell's axis |
-| sampling capacitors | one row of half units on one vss bottom plate: dummy, A, B, B, A, dummy |
+| comparator input pair | one diffusion of 4/1 fingers in two-finger units A B B A (A A B B B B A A by finger), with an off dummy at each end, centred on the comparator's axis |
+| sampling capacitors | one row of half units on one vss bottom plate, in the order dummy, A, B, B, A, dummy |
 | latch and reset devices | each p-side device with its n-side image mirrored about the input pair's axis |
-| reference divider | one row: dummy, R6, R4, R1, R2, R3, R5, dummy; the tap joins R1 and R2 at the row's centre, with R4 and R3, then R6 and R5, placed symmetrically about it; R1 keeps its half-LSB lengthening (l 88.0 against 85.6 um) |
-| LO bias | one row: dummy, bottom unit 3, top unit, bottom units 1 and 2, dummy; the top unit as near the centroid of the three below it as four places allow |
+| reference divider | one row in the order dummy, R6, R4, R1, R2, R3, R5, dummy, with the tap between R1 and R2 at the row's centre and R4 and R3, then R6 and R5, placed symmetrically about it. R1 keeps its half-LSB lengthening (l 88.0 against 85.6 um) |
+| LO bias | one row in the order dummy, bottom unit 3, top unit, bottom units 1 and 2, dummy, which puts the top unit as near the centroid of the three below it as four places allow |
 | rep and tap | a matched pair of lines from the core and the divider to the comparator's inputs, with vss shields beside them, away from lo_p, lo_n and the switch gates |
 
 The extracted capacitance from the LO nets and the switch gates to rep,

@@ -67,6 +67,36 @@ the reference divider, the LO bias and the RF termination.
     50 ohm                                                     cal_start, cal_done)
 ```
 
+### 3.1 Layout and matching
+
+The analog level measures 160.0 by 302.0 um (48320 um2) and the core
+inside it 137.3 by 145.1 um. Both pass the kit's DRC and LVS in the CI run
+of section 5. The matched groups are placed by the layout scripts as the
+table gives.
+
+| group | arrangement |
+|---|---|
+| M1, M1r and M_ref | one diffusion of 2.08/0.25 fingers, in the order 4 vss dummies, 28 of M1, an off dummy, 2 of M_ref, M1r's 7 centred on the row, an off dummy, 1 of M_ref, an off dummy, 28 of M1 and 4 vss dummies |
+| M2, M3 | two-finger units in ABBA order on each side of M2r's 10 fingers, in one diffusion closed by off dummies |
+| Rcp, Rcn and R_rep | one row of eight 399.9 ohm units in the order dummy, R_rep, Rcp, Rcn, Rcn, Rcp, R_rep, dummy, with Rcp and Rcn two units in parallel each and R_rep two in series |
+| M2r's gate divider | ten equal units in one row with a dummy at each end |
+| comparator input pair | A A B B B B A A by finger in one diffusion, with an off dummy at each end |
+| sampling capacitors | dummy, A, B, B, A, dummy on one vss bottom plate |
+| latch and reset devices | each p-side device mirrored to its n-side image about the input pair's axis |
+| reference divider | dummy, R6, R4, R1, R2, R3, R5, dummy, with the tap between R1 and R2 at the row's centre |
+| LO bias | dummy, bottom unit 3, top unit, bottom units 1 and 2, dummy |
+
+The load row's groups all share the row's centre. The offsets below are
+printed by `python3 layout/mixer_core.py --centroids` from the script's own
+coordinates.
+
+| group | places in the row | centroid offset |
+|---|---|---|
+| dummy | 1, 8 | 0.000 um |
+| R_rep | 2, 7 | 0.000 um |
+| Rcp | 3, 6 | 0.000 um |
+| Rcn | 4, 5 | 0.000 um |
+
 ## 4 Pins
 
 The analog level has the pins below. The controller sits beside it and
