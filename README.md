@@ -30,11 +30,14 @@ signoff/mixer.toml ran on the analog level extracted from its layout
 (each run's cells.spice holds "mixer, extracted by Magic"), apart from the
 noise estimate, which runs on the level's schematics, and the controller's
 rows. An earlier CI run on commit cb84b53 gave the same values for every
-row, but left the noise estimate unmeasured (section 5 of
-doc/design_review.rst, finding 36).
+row, but left the noise estimate unmeasured (section 6 of
+doc/design_review.rst, finding 36). A last one on commit 4b6e880, after the
+pole fit was moved onto the shared line fit and the level's resistor rows
+were named by one helper (which draws the same GDS), gave the same values
+in all three files and ended SIGNOFF PASS on all three configurations.
 Section 5 of the datasheet gives every row with its minimum, typical and
-maximum, written by doc/characteristics.py from that run's values.csv files.
-The main rows are given below.
+maximum, written by doc/characteristics.py from the values.csv files of the
+run on f791876. The main rows are given below.
 
 | row | limit | least | greatest | worst at | source |
 |---|---|---|---|---|---|
@@ -219,7 +222,8 @@ The pins and their tolerances are in section 4 of the datasheet.
 ## 3 Run time
 
 The CI run of section 1 took 26 min 14 s on this 8-core machine with an
-empty HOME (the earlier one on commit cb84b53 26 min 52 s). The flow took
+empty HOME (the earlier one on commit cb84b53 26 min 52 s, the last one on
+commit 4b6e880 26 min 0 s). The flow took
 56 s with 8 threads, the project's own tests about a minute, the spec check
 of signoff/mixer.toml 1186 s and its three planted faults 186 s,
 signoff/mixer_analog.toml about 90 s (DRC 8 s, LVS 2 s, extraction 2 s, the
