@@ -65,7 +65,7 @@ class Canvas:
 
 
 def cuts(canvas, layer, x1, y1, x2, y2, size, space, margin=0.0):
-    """An array of square cuts centred in a box."""
+    """An array of square cuts centred in a box. Returns how many."""
     x1, x2 = sorted((x1, x2))
     y1, y2 = sorted((y1, y2))
     columns = max(1, int((x2 - x1 - 2 * margin + space + 1e-6) // (size + space)))
@@ -77,16 +77,20 @@ def cuts(canvas, layer, x1, y1, x2, y2, size, space, margin=0.0):
             x = left + i * (size + space)
             y = bottom + j * (size + space)
             canvas.box(layer, x, y, x + size, y + size)
+    return columns * rows
 
 
 def stack(canvas, x1, y1, x2, y2, bottom, top):
-    """Metal on every level from bottom to top over one box, with the cuts between."""
+    """Metal on every level from bottom to top over one box, with the cuts between.
+    Returns the number of cuts of each layer."""
     first, last = METALS.index(bottom), METALS.index(top)
     for metal in METALS[first:last + 1]:
         canvas.box(metal, x1, y1, x2, y2)
+    counts = {}
     for metal in METALS[first:last]:
         cut, size, space, margin = CUTS[metal]
-        cuts(canvas, cut, x1, y1, x2, y2, size, space, margin)
+        counts[cut] = cuts(canvas, cut, x1, y1, x2, y2, size, space, margin)
+    return counts
 
 
 def wire(canvas, metal, points, width):
@@ -460,14 +464,21 @@ def ptap(canvas, x1, y1, x2, y2, kind="p"):
 # ------------------------------------------------------------------------------
 # Load array
 # ------------------------------------------------------------------------------
-# One row of equal 400 ohm units with a dummy at each end. Rcp and Rcn are two
-# parallel units each, placed A B B A in the middle, and R_rep is two units
-# in series on either side of them, so all three groups share the row's
-# centre and R_rep stays exactly 4 Rc.
+# One row of equal 400 ohm units with a dummy at each end. R_rep is two units
+# in series in the middle, so that its joint is a short met1 bridge between
+# neighbouring heads, and Rcp and Rcn are two parallel units each, placed
+# A B B A around it. All three groups share the row's centre and R_rep
+# stays exactly 4 Rc.
+#
+# The reference divider's top is sensed at Rrep1's supply head by an m2 line
+# in the gap between the heads and the vdd bus. It joins vdd nowhere else,
+# so it carries only the divider's current.
 
 RC_W, RC_L = 2.85, 2.25
 RC_PITCH = 7.23
-RC_ORDER = ["dummy", "Rrep2", "Rcp", "Rcn", "Rcn", "Rcp", "Rrep1", "dummy"]
+RC_ORDER = ["dummy", "Rcp", "Rcn", "Rrep1", "Rrep2", "Rcn", "Rcp", "dummy"]
+HEAD_GAP = 1.6    # supply heads' top to the vdd bus
+SENSE_X  = -17.8  # sense riser, 1.6 um clear of Ck's capm and 0.8 um of the left supply strap
 
 
 def load_array(layout, yc):
@@ -496,21 +507,28 @@ def load_array(layout, yc):
         outer = xc + side * (RC_W / 2 - 0.02)
         canvas.box("m1", outer, tap_y - 0.41, outer - side * 1.0, top[3])
 
-    # R_rep's joint, on met2 under the load heads
-    joint = bottom_head[1] - 0.55
-    ends = [array.heads[n] for n, name in enumerate(RC_ORDER) if name.startswith("Rrep")]
-    for xc, bottom, _ in ends:
-        canvas.box("m1", bottom[0], joint - 0.2, bottom[2], bottom[3])
-        cuts(canvas, "via1", bottom[0], joint - 0.2, bottom[2], joint + 0.2, 0.15, 0.17, 0.085)
-    canvas.box("m2", ends[0][1][0], joint - 0.2, ends[-1][1][2], joint + 0.2)
+    # R_rep's joint, met1 across the gap between its two bottom heads
+    ends = [array.heads[n][1] for n, name in enumerate(RC_ORDER) if name.startswith("Rrep")]
+    array.joint = (ends[0][2], ends[0][1], ends[-1][0], ends[0][3])
+    canvas.box("m1", *array.joint)
 
     # supply heads reach up to the vdd bus
-    array.vdd_y = array.heads[0][2][3] + 1.6
+    array.vdd_y = array.heads[0][2][3] + HEAD_GAP
+    array.supply_vias = {}
     for n, name in enumerate(RC_ORDER):
         if name in ("Rcp", "Rcn", "Rrep1"):
             head = array.heads[n][2]
             canvas.box("m1", head[0], head[1], head[2], array.vdd_y + 1.0)
-            stack(canvas, head[0], array.vdd_y, head[2], array.vdd_y + 1.0, "m1", "m3")
+            array.supply_vias[name] = stack(canvas, head[0], array.vdd_y, head[2], array.vdd_y + 1.0, "m1", "m3")
+
+    # sense line from Rrep1's supply column to the riser beside Ck
+    head = array.heads[RC_ORDER.index("Rrep1")][2]
+    yc = array.heads[0][2][3] + HEAD_GAP / 2
+    array.sense_line = (SENSE_X - 0.4, yc - 0.3, head[2], yc + 0.3)
+    canvas.box("m2", *array.sense_line)
+    array.sense_vias = {"via1": cuts(canvas, "via1", head[0], yc - 0.3, head[2], yc + 0.3, 0.15, 0.17, 0.085)}
+    array.sense_vias.update(stack(canvas, SENSE_X - 0.4, yc - 0.3, SENSE_X + 0.4, yc + 0.3, "m2", "m4"))
+    array.sense_foot = (SENSE_X, yc)
     array.y1, array.y2 = tap_y - 0.41, array.vdd_y + 1.0
     array.canvas = canvas
     return array
@@ -904,6 +922,8 @@ LOGIC_X    = -12.0   # logic right of the switch row, so no riser of one crosses
 DIVIDER_X  = 37.8    # gate divider's first dummy, right of the replica gate riser
 DIVIDER_Y  = 10.0    # and its units' centre, between the logic lanes and the corridor
 RING_W     = 1.5
+STRAP_X    = 19.0    # inner edge of the vdd straps
+STRAP_W    = 11.7    # their feet over the load bus's ends, 0.8 um clear of the IF risers
 PORTS = ["vdd", "vss", "rf", "gate", "lo_p", "lo_n", "lo_bias", "if_p", "if_n", "rep", "ibias", "en", "cal_en",
          "code4", "code3", "code2", "code1", "code0"]
 
@@ -1110,7 +1130,7 @@ def build(layout):
     # --------------------------------------------------------------------------
     top = ck_top[3] + 0.6 + 1.5
     bottom = logic.y1 - 1.5
-    inner = LO_BIAS_X + 1.5
+    inner = inner_ring = LO_BIAS_X + 1.5
     rings = {"vdd": inner, "vss": inner + RING_W + 1.0}
     for net, offset in rings.items():
         grow = offset - inner
@@ -1128,12 +1148,28 @@ def build(layout):
         core.box("m3", min(x, xr) - 0.75, y - height / 2, max(x, xr) + 0.75, y + height / 2)
         cuts(core, "via3", xr - 0.75, y - height / 2, xr + 0.75, y + height / 2, 0.2, 0.2, 0.09)
 
-    # vdd: the load bus and Ck through the top, the DAC and the logic on the left
+    # vdd: a strap from each of the ring's top corners onto its end of the
+    # load bus, over the IF filters; the DAC and the logic on the left
+    straps = {}
     for side in (-1, 1):
-        x = side * 26.0
-        core.box("m3", x - 1.0, vdd_y, x + 1.0, ring_y["vdd"][1] + 0.75)
-        cuts(core, "via3", x - 1.0, ring_y["vdd"][1] - 0.75, x + 1.0, ring_y["vdd"][1] + 0.75, 0.2, 0.2, 0.09)
-        core.box("m3", min(x, side * loads.x2), vdd_y, max(x, side * loads.x2), vdd_y + 2.0)
+        plate = caps["if_p" if side < 0 else "if_n"]
+        above = plate[1][3] + 0.6
+        near, far = side * STRAP_X, side * (STRAP_X + STRAP_W)
+        foot = (min(near, far), vdd_y, max(near, far), above)
+        core.box("m3", *foot)
+        vias = cuts(core, "via3", *foot, 0.2, 0.2, 0.09)
+        core.box("m4", *foot)
+        upper = (min(near, side * inner_ring), above, max(near, side * inner_ring), top)
+        core.box("m4", *upper)
+        straps[side] = {"foot": foot, "upper": upper, "via3": vias}
+
+    # sense riser beside Ck, under the rings to the top edge
+    x, y = loads.sense_foot
+    edge = top + 2 * RING_W + 1.0
+    core.box("m4", x - 0.4, y - 0.3, x + 0.4, top - 0.3)
+    crossing = (x - 0.4, top - 4.0, x + 0.4, edge)
+    core.box("m3", *crossing)
+    sense_via3 = cuts(core, "via3", x - 0.4, top - 4.0, x + 0.4, top - 0.3, 0.2, 0.2, 0.09)
     strap = dac.vdd_straps[0]
     core.box("m1", strap - 0.15, dac.rows[0].tap_top, strap + 0.15, DAC_TOP + 0.3)
     via(core, strap, DAC_TOP, "m1", "m3", 0.6, 0.6)
