@@ -83,6 +83,10 @@ def pad_end(row, net, side):
 # alternate between the top and bottom heads: met1 where units touch, met2
 # where a joint spans other units. The switch and the calibration gates sit
 # right of the row under the vdd strap, Ck below them.
+#
+# XR1's top head and Ck's bottom plate are kept off the block's vdd strap.
+# They meet on Ck's met3 riser, and the level brings R_rep's supply head to
+# that plate, so the tap is referenced where the replica is.
 
 DIVIDER_ORDER = ["dummy", "XR6", "XR4", "XR1", "XR2", "XR3", "XR5", "dummy"]
 DIVIDER_L     = 85.6
@@ -120,21 +124,31 @@ def draw_reference_divider(layout):
     top_y = ring[3] + 0.59 + STRAP_W
     canvas.box("m4", 0.0, 0.0, DIVIDER_W, STRAP_W)
     canvas.box("m4", 0.0, top_y - STRAP_W, DIVIDER_W, top_y)
-    head = top["XR1"]
-    stack(canvas, head[0], yc + 44.25, head[2], yc + 45.95, "m1", "m4")
-    canvas.box("m4", head[0], yc + 44.25, head[2], top_y - 1.0)
 
-    # Ck, its bottom plate on vdd through a met3 riser
+    # Ck, its bottom plate and XR1's top head on the sensed supply through a met3 riser
     ck_top, ck_bottom = mim(canvas, 28.0, 3.0, CK_SIDE, CK_SIDE)
-    canvas.box("m3", 25.3, ck_bottom[1], ck_bottom[0] + 0.2, top_y)
-    cuts(canvas, "via3", 25.3, top_y - STRAP_W, 28.0, top_y, 0.2, 0.2, 0.09)
+    head = top["XR1"]
+    line = (head[0], yc + 44.25, ck_bottom[0] + 0.2, yc + 45.95)
+    block.sense = {"head": stack(canvas, head[0], line[1], head[2], line[3], "m1", "m4")}
+    canvas.box("m4", *line)
+    riser = (25.3, ck_bottom[1], ck_bottom[0] + 0.2, line[3])
+    canvas.box("m3", *riser)
+    block.sense["via3"] = cuts(canvas, "via3", riser[0], line[1], riser[2], line[3], 0.2, 0.2, 0.09)
+    block.sense["line"] = line
+    block.sense["riser"] = riser
 
     # tap from XR1's bottom head to Ck's top plate and out at the right edge
     head = low["XR1"]
-    stack(canvas, head[0], yc - 45.95, head[2], yc - 44.25, "m1", "m4")
+    vias = stack(canvas, head[0], yc - 45.95, head[2], yc - 44.25, "m1", "m4")
     canvas.box("m4", head[0], yc - 45.95, ck_top[0] + 0.5, yc - 44.25)
     tap_y = (ck_top[1] + ck_top[3]) / 2
     canvas.box("m4", ck_top[2] - 0.5, tap_y - 0.5, DIVIDER_W, tap_y + 0.5)
+    block.tap_path = [("XR1's bottom head stack", cut, count) for cut, count in vias.items()]
+    across = ck_top[2] - ck_top[0] + abs(tap_y - (yc - 45.1))
+    block.tap_path += [
+        ("met4, head to Ck", "m4", (ck_top[0] + 0.5 - (head[0] + head[2]) / 2) / 1.7),
+        ("Ck's top plate, across", "m4", across / (ck_top[3] - ck_top[1])),
+        ("met4 out to the block's edge", "m4", (DIVIDER_W - ck_top[2] + 0.5) / 1.0)]
 
     # enable switch
     y0 = yc + 41.0
@@ -209,6 +223,16 @@ def draw_reference_divider(layout):
     pins["tap"] = ("m4", (DIVIDER_W - 0.6, tap_y - 0.5, DIVIDER_W, tap_y + 0.5))
     pins["vdd"] = ("m4", (0.0, top_y - STRAP_W, DIVIDER_W, top_y))
     pins["vss"] = ("m4", (0.0, 0.0, DIVIDER_W, STRAP_W))
+    pins["sense"] = ("m3", ck_bottom)
+    sense = block.sense
+    head = top["XR1"]
+    block.sense_path = [
+        ("met3 riser, Ck to XR1's line", "m3", ((sense["line"][1] + sense["line"][3]) / 2 - ck_bottom[3])
+         / (sense["riser"][2] - sense["riser"][0])),
+        ("onto the met4 line", "via3", sense["via3"]),
+        ("met4 line to XR1's head", "m4", ((sense["riser"][0] + sense["riser"][2]) / 2 - (head[0] + head[2]) / 2)
+         / (sense["line"][3] - sense["line"][1]))]
+    block.sense_path += [("XR1's top head stack", cut, count) for cut, count in sense["head"].items()]
     block.pins = pins
     block.x1, block.y1, block.x2, block.y2 = 0.0, 0.0, DIVIDER_W, top_y
     block.canvas = canvas
@@ -776,6 +800,9 @@ EN_TOP, CAL_EN_TOP     = 213.7, 212.5
 BOTTOM_CHANNEL  = -84.0
 LOWER_Y, UPPER_Y = 126.3, 128.8    # the upper track is at the divider's tap pin
 M5_W            = 1.6
+VDD_PIN         = (-62.0, -48.0)
+SUPPLY_X        = (-66.0, -46.0)   # met5 strap from the pin, over the divider's resistor row
+BAND_Y          = (82.0, 97.5)     # met5 band across the core's vdd straps, clear of the rep riser
 
 # Points of the core's drawing that the level reaches. Its rings sit at fixed
 # offsets (layout/mixer_core.py, LO_BIAS_X and RING_W); its ports are read
@@ -857,6 +884,8 @@ def build(layout, comparator_draw):
         trans, pins = placed(block, at, rotation)
         level.cell.insert(db.DCellInstArray(block.canvas.cell.cell_index(), trans))
         blocks[name] = pins
+        if name == "divider":
+            divider_block = block
     divider, comparator, bias, termination = (blocks[name] for name in ("divider", "comparator", "bias",
                                                                           "termination"))
 
@@ -978,22 +1007,34 @@ def build(layout, comparator_draw):
         level.box("m4", pin[0], pin[3] - 0.1, pin[2], Y_TOP)
         labels[port] = ("m4", (pin[0], Y_TOP - 0.6, pin[2], Y_TOP))
     strap = divider["vdd"][1]
-    level.box("m4", -40.0, strap[1], -38.0, Y_TOP)
-    labels["vdd"] = ("m4", (-40.0, Y_TOP - 0.6, -38.0, Y_TOP))
+    pin = (VDD_PIN[0], strap[1], VDD_PIN[1], Y_TOP)
+    level.box("m4", *pin)
+    labels["vdd"] = ("m4", (VDD_PIN[0], Y_TOP - 0.6, VDD_PIN[1], Y_TOP))
 
     # --------------------------------------------------------------------------
-    # Supplies of the top blocks
+    # Supplies
     # --------------------------------------------------------------------------
-    # vdd: the comparator's strap, the divider's strap and the core's ring on
-    # one met5 path; vss: the divider's strap onto the ring, the comparator's
-    # strap down on met5
+    # vdd: a met5 strap from the pin down over the divider's resistor row, and a
+    # band across the top of the core, onto the core's two vdd straps with via4
+    # arrays; the comparator's strap on met5 to the pin. vss: the divider's
+    # strap onto the ring, the comparator's strap down on met5.
     y_vdd = centre(strap)[1]
+    supply = (SUPPLY_X[0], BAND_Y[0], SUPPLY_X[1], Y_TOP)
+    ring = mixer_core.LO_BIAS_X + 1.5    # the core's vdd ring, inner edge
+    band = (SUPPLY_X[0], BAND_Y[0], ring, BAND_Y[1])
+    level.box("m5", *supply)
+    level.box("m5", *band)
+    # The band's left array starts 0.8 um past the corner's, so that their cuts keep the via4 spacing.
+    strap_x = mixer_core.STRAP_X
+    feeds = {"pin": pin,
+             "left corner": (-ring, BAND_Y[0], SUPPLY_X[1], points["vdd_top"][0]),
+             "left band": (SUPPLY_X[1] + 0.8, BAND_Y[0], -strap_x, BAND_Y[1]),
+             "right band": (strap_x, BAND_Y[0], ring, BAND_Y[1])}
+    vias = {name: cuts(level, "via4", *box, 0.8, 0.8, 0.31) for name, box in feeds.items()}
     cmp_vdd = comparator["vdd"][1]
     x_cmp = centre(cmp_vdd)[0]
     via4(level, x_cmp, cmp_vdd[3] - 2.0)
-    via4(level, -60.0, y_vdd)
-    via4(level, -60.0, sum(points["vdd_top"]) / 2)
-    m5_wire(level, [(x_cmp, cmp_vdd[3] - 2.0), (x_cmp, y_vdd), (-60.0, y_vdd), (-60.0, sum(points["vdd_top"]) / 2)])
+    m5_wire(level, [(x_cmp, cmp_vdd[3] - 2.0), (x_cmp, y_vdd), (SUPPLY_X[1] - M5_W / 2, y_vdd)])
     strap = divider["vss"][1]
     level.box("m4", -60.0, points["vss_top"][0], -20.0, strap[1] + 0.2)
     cmp_vss = comparator["vss"][1]
@@ -1001,6 +1042,12 @@ def build(layout, comparator_draw):
     via4(level, x_vss, cmp_vss[1] + 4.0)
     via4(level, x_vss, sum(points["vss_top"]) / 2)
     m5_wire(level, [(x_vss, cmp_vss[1] + 4.0), (x_vss, sum(points["vss_top"]) / 2)])
+
+    # sense line, met3 from the core's top edge to the divider's Ck plate
+    plate = divider["sense"][1]
+    x = mixer_core.SENSE_X
+    sense = (x - 0.4, points["vss_top"][1], x + 0.4, plate[1] + 0.5)
+    level.box("m3", *sense)
 
     # --------------------------------------------------------------------------
     # Tap and replica node, a shielded pair into the comparator
@@ -1049,6 +1096,36 @@ def build(layout, comparator_draw):
     level.box("m4", 20.0 - 1.0, points["vss_top"][0], 20.0 + 1.0, low + 0.3)
 
     # --------------------------------------------------------------------------
+    # Paths of the resistance reading
+    # --------------------------------------------------------------------------
+    level.paths = {name: list(path) for name, path in core.paths.items()}
+    corner = feeds["left corner"]
+    level.paths["vdd"] = [
+        ("pin onto the met5 strap", "via4", vias["pin"]),
+        ("met5 strap, pin to the core", "m5", ((pin[1] + pin[3]) / 2 - (corner[1] + corner[3]) / 2)
+         / (SUPPLY_X[1] - SUPPLY_X[0])),
+        ("onto the core's left strap", "via4", vias["left corner"])] + level.paths["vdd"]
+    ck_bottom = divider["sense"][1]
+    riser_x = DIVIDER_AT[0] + divider_block.sense["riser"][2]
+    level.paths["sense"] += [
+        ("met3 up to the divider's Ck", "m3", (sense[3] - sense[1]) / (sense[2] - sense[0])),
+        ("Ck's bottom plate, across", "m3", (mixer_core.SENSE_X - riser_x) / (ck_bottom[3] - ck_bottom[1]))]
+    level.paths["sense"] += divider_block.sense_path
+    entry_x, entry_y = core.rep_entry
+    ck_plate = core.ck_top
+    level.paths["rep"] += [
+        ("Ck's top plate, to the level's via", "m4", (abs(entry_x - CK_PLATE_X) + abs(entry_y - plate[1]))
+         / (ck_plate[2] - ck_plate[0])),
+        ("plate onto met5", "via4", 1),
+        ("met5 riser", "m5", (LOWER_Y - plate[1]) / M5_W),
+        ("down to the lower track", "via4", 1),
+        ("met4 lower track", "m4", (x_inn - plate[0]) / 1.0),
+        ("met4 riser into inn", "m4", (y_in - LOWER_Y) / 0.6)]
+    level.paths["tap"] = divider_block.tap_path + [
+        ("met4 upper track", "m4", (x_inp - divider["tap"][1][2]) / 1.0),
+        ("met4 riser into inp", "m4", (y_in - UPPER_Y) / 0.6)]
+
+    # --------------------------------------------------------------------------
     # Port labels
     # --------------------------------------------------------------------------
     for net, (metal, box) in labels.items():
@@ -1060,11 +1137,67 @@ def build(layout, comparator_draw):
 # Output
 # ------------------------------------------------------------------------------
 
+# Currents of the reading: the core's whole supply current during
+# calibration in every shared vdd segment, although the load bus carries only
+# the loads' share, the replica's current in Rrep1's own supply column, and
+# the divider's current in the sense line. rep and tap carry no DC current.
+CORE_CURRENT    = 2.5e-3
+REPLICA_CURRENT = 250e-6
+DIVIDER_CURRENT = 10e-6
+DIVIDER_UNITS   = 6
+UNIT_OHMS       = 399.9
+
+
+def ohms(path):
+    total = 0.0
+    for _, layer, amount in path:
+        total += mixer_core.SHEET[layer] * amount if layer in mixer_core.SHEET else mixer_core.CUT[layer] / amount
+    return total
+
+
+def resistance_reading():
+    """Squares and cuts of the vdd, sense, rep and tap paths and of the
+    replica's joint, counted from the drawn coordinates, with the resulting
+    error at the comparator."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    paths = build(layout, draw_strongarm).paths
+    lines = []
+    for name in ("vdd", "head", "sense", "rep", "tap", "joint", "stub Rcp"):
+        lines.append(f"{name}")
+        for segment, layer, amount in paths[name]:
+            unit = "sq" if layer in mixer_core.SHEET else "cuts"
+            value = ohms([(segment, layer, amount)])
+            lines.append(f"  {segment:40s} {layer:5s} {amount:8.2f} {unit:4s} {value:7.3f} ohm")
+        lines.append(f"  {'total':40s} {'':5s} {'':8s} {'':4s} {ohms(paths[name]):7.3f} ohm")
+
+    supply = ohms(paths["vdd"]) * CORE_CURRENT + ohms(paths["head"]) * REPLICA_CURRENT
+    sense = ohms(paths["sense"]) * DIVIDER_CURRENT
+    stub = ohms(paths["stub Rcp"]) / 2
+    joint = ohms(paths["joint"])
+    figures = [
+        (f"vdd at {CORE_CURRENT * 1e3:.1f} mA and head at {REPLICA_CURRENT * 1e3:.2f} mA, pin to R_rep's head",
+         supply * 1e3, "mV"),
+        (f"the sixth of it that reaches the tap", supply / DIVIDER_UNITS * 1e3, "mV"),
+        (f"sense line at {DIVIDER_CURRENT * 1e6:.0f} uA", sense * 1e3, "mV"),
+        ("tap's supply point against R_rep's", (supply / DIVIDER_UNITS + sense) * 1e3, "mV"),
+        ("R_rep's joint against its two units", joint / (2 * UNIT_OHMS) * 100, "%"),
+        ("one side's two stubs against its two units in parallel", stub / (UNIT_OHMS / 2) * 100, "%")]
+    lines.append("")
+    lines += [f"{name:60s} {value:7.3f} {unit}" for name, value, unit in figures]
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the analog level and write its GDS.")
     parser.add_argument("gds", nargs="?", default="build/layout/mixer.gds")
     parser.add_argument("--png", help="also write a picture of the layout here")
+    parser.add_argument("--resistance", action="store_true",
+                        help="print the resistance reading of the supply, sense, rep and tap paths, and draw nothing")
     options = parser.parse_args()
+    if options.resistance:
+        print(resistance_reading())
+        return
     layout = db.Layout()
     layout.dbu = 0.001
     build(layout, draw_strongarm)

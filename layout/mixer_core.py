@@ -35,6 +35,11 @@ CUTS = {
 
 GRID = 0.005
 
+# Sheet resistance (ohm a square) and resistance of one cut (ohm), typical,
+# from the kit's Magic technology file (sky130A.tech, extract style ngspice)
+SHEET = {"li": 12.8, "m1": 0.125, "m2": 0.125, "m3": 0.047, "m4": 0.047, "m5": 0.029}
+CUT   = {"mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -945,13 +950,22 @@ def build(layout):
     for part in (gm, sw, loads):
         core.place(part.canvas)
 
+    # Rc's output stubs down to the IF buses
+    core.paths = {}
     for n, name in enumerate(RC_ORDER):
         if name in ("Rcp", "Rcn"):
             xc, bottom, _ = loads.heads[n]
             _, y1, _, y2 = sw.buses["if_p" if name == "Rcp" else "if_n"]
-            stack(core, *bottom, "m1", "m4")
+            vias = stack(core, *bottom, "m1", "m4")
             core.box("m4", xc - 1.2, y1, xc + 1.2, bottom[3])
-            cuts(core, "via3", xc - 1.2, y1, xc + 1.2, y2, 0.2, 0.2, 0.09)
+            at_bus = cuts(core, "via3", xc - 1.2, y1, xc + 1.2, y2, 0.2, 0.2, 0.09)
+            core.paths.setdefault("stub " + name, [
+                ("head stack", "via1", vias["via1"]), ("head stack", "via2", vias["via2"]),
+                ("head stack", "via3", vias["via3"]),
+                ("met4 stub, head to bus", "m4", ((bottom[1] + bottom[3]) / 2 - (y1 + y2) / 2) / 2.4),
+                ("onto the bus", "via3", at_bus)])
+    joint = loads.joint
+    core.paths["joint"] = [("met1 bridge, head centre to head centre", "m1", RC_PITCH / (joint[3] - joint[1]))]
 
     vdd_y = loads.vdd_y
     core.box("m3", loads.x1, vdd_y, loads.x2, vdd_y + 2.0)
@@ -962,9 +976,14 @@ def build(layout):
     _, y1, _, y2 = sw.buses["rep"]
     core.box("m3", rep_x - 0.5, y1, sw.buses["rep"][0], y2)
     via(core, rep_x, (y1 + y2) / 2, "m3", "m4", 1.0, 0.6)
-    stack(core, *loads.heads[RC_ORDER.index("Rrep2")][2], "m1", "m4")
+    head = loads.heads[RC_ORDER.index("Rrep2")][2]
+    vias = stack(core, *head, "m1", "m4")
     wire(core, "m4", [(rep_x, (y1 + y2) / 2), (rep_x, ck_top[1] + 3.0), (ck_top[0] + 1.0, ck_top[1] + 3.0)], 1.0)
     labels["rep"] = ("m4", (rep_x - 0.5, ck_top[1] + 2.5, rep_x + 0.5, ck_top[1] + 3.5))
+    core.paths["rep"] = [("Rrep2's head stack", cut, count) for cut, count in vias.items()]
+    core.paths["rep"].append(("met4 riser, head to Ck", "m4", (ck_top[1] + 3.0 - (head[1] + head[3]) / 2) / 1.0))
+    core.rep_entry = (rep_x, ck_top[1] + 3.0)
+    core.ck_top = ck_top
 
     # --------------------------------------------------------------------------
     # Side columns and gate bias resistors
@@ -1170,6 +1189,30 @@ def build(layout):
     crossing = (x - 0.4, top - 4.0, x + 0.4, edge)
     core.box("m3", *crossing)
     sense_via3 = cuts(core, "via3", x - 0.4, top - 4.0, x + 0.4, top - 0.3, 0.2, 0.2, 0.09)
+
+    # the left feed and the sense line, as the resistance reading counts them
+    foot, upper = straps[-1]["foot"], straps[-1]["upper"]
+    column = loads.heads[RC_ORDER.index("Rrep1")]
+    xr = column[0]
+    line = loads.sense_line
+    crossing_y = (top - 4.0 + top - 0.3) / 2
+    core.paths["vdd"] = [
+        ("met4 strap, along the corner", "m4", ((foot[0] + foot[2]) / 2 - upper[0]) / (upper[3] - upper[1])),
+        ("met4 strap, down to the foot", "m4", ((upper[1] + upper[3]) / 2 - (foot[1] + foot[3]) / 2) / (foot[2] - foot[0])),
+        ("foot onto the load bus", "via3", straps[-1]["via3"]),
+        ("met3 bus, foot to Rrep1", "m3", (xr - foot[2]) / 2.0)]
+    core.paths["head"] = [
+        ("Rrep1's supply stack", "via2", loads.supply_vias["Rrep1"]["via2"]),
+        ("Rrep1's supply stack", "via1", loads.supply_vias["Rrep1"]["via1"]),
+        ("met1 column, stack to the sense tap", "m1", (vdd_y + 0.5 - (line[1] + line[3]) / 2) / (column[2][2] - column[2][0]))]
+    core.paths["sense"] = [
+        ("onto Rrep1's column", "via1", loads.sense_vias["via1"]),
+        ("met2 line in the gap", "m2", (xr - x) / (line[3] - line[1])),
+        ("up to met4", "via2", loads.sense_vias["via2"]),
+        ("up to met4", "via3", loads.sense_vias["via3"]),
+        ("met4 riser beside Ck", "m4", (crossing_y - y) / 0.8),
+        ("down to met3", "via3", sense_via3),
+        ("met3 under the rings", "m3", (edge - crossing_y) / 0.8)]
     strap = dac.vdd_straps[0]
     core.box("m1", strap - 0.15, dac.rows[0].tap_top, strap + 0.15, DAC_TOP + 0.3)
     via(core, strap, DAC_TOP, "m1", "m3", 0.6, 0.6)

@@ -7,7 +7,7 @@ LAYOUT_PYTHON := $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CORE_GDS      := build/layout/mixer_core.gds
 LEVEL_GDS     := build/layout/mixer.gds
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png resistance
 
 layout: $(CORE_GDS) $(LEVEL_GDS)
 
@@ -23,3 +23,8 @@ $(LEVEL_GDS): layout/mixer.py layout/mixer_core.py $(CORE_GDS)
 layout-png: layout/mixer_core.py layout/mixer.py
 	$(LAYOUT_PYTHON) layout/mixer_core.py $(CORE_GDS) --png doc/layout.png
 	$(LAYOUT_PYTHON) layout/mixer.py $(LEVEL_GDS) --png doc/layout-level.png
+
+# Squares and cuts of the vdd, sense, rep and tap paths, counted from the
+# scripts' own coordinates with the kit's typical sheet and via values
+resistance:
+	$(LAYOUT_PYTHON) layout/mixer.py --resistance
