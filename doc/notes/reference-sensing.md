@@ -75,7 +75,16 @@ met4, 0.029 on met5, and 4.5, 3.41, 3.41 and 0.38 ohm a cut of via1, via2,
 via3 and via4. Plates are counted along the current's Manhattan path at
 their narrow width, and the left feed is counted alone, without the band's
 right-hand arrays in parallel, so the supply figures are upper bounds.
-Magic's resistance extraction was not run.
+
+Magic's resistance extraction (`extresist all` on the flattened level, kit
+rc file) was tried once outside the project as a cross-check. It gave
+1.32 ohm from the vdd pin to Rrep1's supply terminal, against 1.07 ohm
+counted to the sense tap, and 23.3 ohm from that terminal to XR1's. Its
+figures run between device terminals, so they also hold the resistor heads'
+contacts, which every unit shares and the count leaves out. Across the
+joint it gave 11.0 ohm between R_rep's two terminals in one lumped
+resistor, which could not be split into head and bridge, so the reading
+was not made a make target.
 
 | path | from, to | current used | resistance |
 |---|---|---|---|
@@ -96,7 +105,10 @@ carry no DC current, because the comparator samples them onto its 200 fF
 capacitors before it fires.
 
 The capacitance-only extraction moves nothing of this, so the simulated
-figures are unchanged. `signoff sim signoff/mixer.toml calibration --corner
+figures are unchanged. `signoff run -j 3` of signoff/mixer_core.toml and of
+signoff/mixer_analog.toml both ended SIGNOFF PASS on the redrawn GDS, with
+analog_gain from 5.13 to 7.30 dB over the corners and both layout faults
+caught by lvs. `signoff sim signoff/mixer.toml calibration --corner
 tt --samples 0` on the redrawn level gave code 10 in 25 cycles and a drop
 of 200.38 mV, as before. The extracted coupling from lo_p, lo_n and the
 switch gates to rep, tap, held_p, held_n and gate
