@@ -80,11 +80,12 @@ Magic's resistance extraction (`extresist all` on the flattened level, kit
 rc file) was tried once outside the project as a cross-check. It gave
 1.32 ohm from the vdd pin to Rrep1's supply terminal, against 1.07 ohm
 counted to the sense tap, and 23.3 ohm from that terminal to XR1's. Its
-figures run between device terminals, so they also hold the resistor heads'
-contacts, which every unit shares and the count leaves out. Across the
-joint it gave 11.0 ohm between R_rep's two terminals in one lumped
-resistor, which could not be split into head and bridge, so the reading
-was not made a make target.
+figures run between device terminals, so they can hold part of the
+resistor heads (poly and contacts), which every unit shares and the count
+leaves out. Across the joint it gave 11.0 ohm between R_rep's two terminals
+as one lumped resistor, which could not be split into heads and bridge.
+The difference between the two readings was not resolved, so the
+extraction was not made a make target.
 
 | path | from, to | current used | resistance |
 |---|---|---|---|
