@@ -248,8 +248,12 @@ def save(figure, path):
 # Two-tone sweep
 # ------------------------------------------------------------------------------
 
+TWOTONE_DECK = "twotone.sp"
+
+
 def twotone_points(out, expected):
-    """Per input power: fundamental and both products (dBV) and the point IIP3s."""
+    """Per input power: the stored code, fundamental and both products (dBV)
+    and the point IIP3s."""
     settings = post_settings("twotone", "intercept")
     need(len(settings.im3_freq) == 2, "the twotone bench reads not two IM3 products")
     points = []
@@ -259,7 +263,11 @@ def twotone_points(out, expected):
         need(set(conditions) == {"rf_dbm"}, f"the iip3 run at {where_text(corner, conditions)} is not a power sweep")
         level = conditions["rf_dbm"]
         folder = run_folder(out, "twotone", corner, conditions)
-        need(deck_param(folder / "run.sp", "rf_dbm") == level, f"{folder}/run.sp does not end at rf_dbm={level}")
+        deck = folder / TWOTONE_DECK
+        need(deck_param(deck, "rf_dbm") == level, f"{deck} does not end at rf_dbm={level}")
+        figures = printed(folder / "command.log")
+        need("code" in figures, f"{folder}/command.log has no code")
+        need(deck_param(deck, "code") == figures["code"], f"{deck} does not run at the stored code {figures['code']:g}")
 
         waveform = read(folder / Path(settings.file).name)
         fundamental, products = intercept.tones(waveform, settings.signal, settings.start, settings.stop,
@@ -267,13 +275,17 @@ def twotone_points(out, expected):
         each = [intercept.iip3_dbm(level, fundamental, [product]) for product in products]
         need(abs(min(each) - value) <= SAME_DB,
              f"at {level:g} dBm the post printed iip3_dbm = {value:.4g}, recomputed {min(each):.4g}")
-        points.append(dict(level=level, folder=folder, settings=settings, fundamental=gain_db(fundamental, 1.0),
+        points.append(dict(level=level, folder=folder, settings=settings, code=int(figures["code"]),
+                           fundamental=gain_db(fundamental, 1.0),
                            products=[gain_db(product, 1.0) for product in products], iip3=each))
 
     levels = [point["level"] for point in points]
     need(len(set(levels)) == len(levels), "two runs share one input power")
     missing = [f"{level:g}" for level in expected if level not in levels]
     need(not missing, f"{out} has no twotone run at {', '.join(missing)} dBm")
+    # Every run calibrates at the same corner before its tones, so one code is expected.
+    codes = sorted({point["code"] for point in points})
+    need(len(codes) == 1, f"the twotone runs stored codes {', '.join(map(str, codes))}")
     return sorted(points, key=lambda point: point["level"])
 
 
@@ -333,7 +345,9 @@ def twotone_page(points, fit, source, run_lines, fit_to_dbm):
         "",
         *paragraph(
             "Two tones of equal available power at 1.90 and 1.91 GHz drive the 50 ohm RF port of the whole",
-            "mixer at tt, with code 16 on the code pins and the LO at 0 dBm per port. The fundamental at",
+            "mixer at tt, with the LO at 0 dBm per port. Every run first calibrates with the controller",
+            f"co-simulated and then holds the stored code on the code pins, which was {points[0]['code']}",
+            "in every run. The fundamental at",
             f"{settings.fund_freq / 1e6:g} MHz and the third-order products at",
             " and ".join(f"{frequency / 1e6:g}" for frequency in settings.im3_freq),
             "MHz are read from the differential IF over",
@@ -352,7 +366,7 @@ def twotone_page(points, fit, source, run_lines, fit_to_dbm):
         "## 2 Tones against input power",
         "",
         *paragraph(
-            "Each input power is one run of bench twotone. The intercept of a point is",
+            "Each input power is one calibrated run of bench twotone. The intercept of a point is",
             "`Pin + (P_fund - P_im3) / 2`. The lower of the two products sets the figure that the bench",
             "prints, and every point is checked here against that figure. The stretch row iip3 of the",
             "sign-off is this figure at -20 dBm, the deck's own power."),

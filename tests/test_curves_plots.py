@@ -25,9 +25,9 @@ def values_file(out, lines):
     (out / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
 
 
-def twotone_run(out, level, iip3, printed_level=None, cells=EXTRACTED):
-    """One run whose fundamental is 10 dB over the input and whose products
-    meet it at iip3."""
+def twotone_run(out, level, iip3, printed_level=None, cells=EXTRACTED, code=10, deck_code=None):
+    """One calibrated run whose fundamental is 10 dB over the input and whose
+    products meet it at iip3."""
     folder = out / "spec" / "twotone" / f"tt_rf_dbm_{level:.1f}"
     folder.mkdir(parents=True)
     time = np.arange(3001) * 50e-12
@@ -36,7 +36,10 @@ def twotone_run(out, level, iip3, printed_level=None, cells=EXTRACTED):
     signal = (fundamental * (np.cos(2 * np.pi * 100e6 * time) + np.cos(2 * np.pi * 110e6 * time))
               + product * (np.cos(2 * np.pi * 90e6 * time) + np.cos(2 * np.pi * 120e6 * time)))
     write(folder / "twotone.txt", ["time", "v(if_p)", "v(if_n)"], [time, 1.4 + signal / 2, 1.4 - signal / 2])
-    (folder / "run.sp").write_text(f".param rf_dbm=-20\n.param rf_dbm={printed_level or level}\n")
+    (folder / "twotone.sp").write_text(f".param rf_dbm=-20\n.param code=16\n"
+                                       f".param code={code if deck_code is None else deck_code}\n"
+                                       f".param rf_dbm={printed_level or level}\n")
+    (folder / "command.log").write_text(f"code = {code}\ncycles = 25\niip3_dbm = {iip3}\n")
     (folder / "cells.spice").write_text(cells)
     return f"iip3,tt rf_dbm={level:.1f},{iip3},dBm,configured"
 
@@ -97,6 +100,7 @@ def test_twotone_sweep_gives_its_intercept(tmp_path):
     values_file(tmp_path, [twotone_run(tmp_path, level, 4.0) for level in reversed(levels)])
     points = plots.twotone_points(tmp_path, levels)
     assert [point["level"] for point in points] == levels
+    assert {point["code"] for point in points} == {10}
     assert points[0]["fundamental"] == pytest.approx(-30.0, abs=1e-3)
     assert points[0]["products"][1] == pytest.approx(-118.0, abs=1e-3)
 
@@ -119,6 +123,18 @@ def test_twotone_deck_at_another_power_fails(tmp_path):
     values_file(tmp_path, [twotone_run(tmp_path, -30.0, 4.0, printed_level=-20.0)])
     with pytest.raises(plots.CurveError):
         plots.twotone_points(tmp_path, [-30.0])
+
+
+def test_twotone_deck_off_the_stored_code_fails(tmp_path):
+    values_file(tmp_path, [twotone_run(tmp_path, -30.0, 4.0, code=10, deck_code=16)])
+    with pytest.raises(plots.CurveError):
+        plots.twotone_points(tmp_path, [-30.0])
+
+
+def test_twotone_runs_at_different_codes_fail(tmp_path):
+    values_file(tmp_path, [twotone_run(tmp_path, -30.0, 4.0, code=10), twotone_run(tmp_path, -20.0, 4.0, code=11)])
+    with pytest.raises(plots.CurveError):
+        plots.twotone_points(tmp_path, [-30.0, -20.0])
 
 
 def test_twotone_missing_power_fails(tmp_path):
