@@ -33,10 +33,11 @@ XMnandpb cal_on_b en     vdd      vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 
 XMnandna cal_on_b cal_en nand_mid vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMnandnb nand_mid en     vss      vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
-* switch gate divider, ten equal units from the enable pfet to vss
-* Tapped below the top unit, so the gate sits near 9/10 VDD, 0.23 to 0.28 V over
-* lo_bias, close to where the LO holds the main tail.
-* R_g's 6 kohm unit, so the 60 kohm string draws at most 40 uA at 1.98 V.
+* switch gate divider, nine equal units from the enable pfet to vss
+* Tapped below the top unit over six units and a parallel pair, 6.5/7.5 of the
+* string, so the gate sits about 0.86 VDD. That sets the replica tail midway
+* between the lifts that a 0 dBm and a -3 dBm LO give the main tail.
+* R_g's 6 kohm unit, so the 45 kohm string draws at most 44 uA at 1.98 V.
 XRdiv1   div_top  gate     vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRdiv2   gate     div2     vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRdiv3   div2     div3     vss sky130_fd_pr__res_high_po w=1.41 l=24.85
@@ -44,12 +45,12 @@ XRdiv4   div3     div4     vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRdiv5   div4     div5     vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRdiv6   div5     div6     vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRdiv7   div6     div7     vss sky130_fd_pr__res_high_po w=1.41 l=24.85
-XRdiv8   div7     div8     vss sky130_fd_pr__res_high_po w=1.41 l=24.85
-XRdiv9   div8     div9     vss sky130_fd_pr__res_high_po w=1.41 l=24.85
-XRdiv10  div9     vss      vss sky130_fd_pr__res_high_po w=1.41 l=24.85
+* foot pair, one half unit, so that the ratio needs no odd unit value
+XRdiv8   div7     vss      vss sky130_fd_pr__res_high_po w=1.41 l=24.85
+XRdiv9   div7     vss      vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 
 * divider enable, 8/0.15 in 8 fingers, on while calibrating
-* About 0.5 kohm, so its drop lowers the tap by under 1% of VDD.
+* About 0.5 kohm, so its drop lowers the tap by about 1% of VDD.
 XMdiv    div_top  cal_on_b vdd    vdd sky130_fd_pr__pfet_01v8 w=8   l=0.15 nf=8 ad=1.16  as=1.45  pd=10.32 ps=12.9
 
 * gate pull-down, grounds M2r when calibration is off

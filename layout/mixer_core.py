@@ -519,13 +519,15 @@ def load_array(layout, yc):
 # ------------------------------------------------------------------------------
 # Replica switch gate divider
 # ------------------------------------------------------------------------------
-# One row of ten equal 6 kohm units in series with a dummy at each end. The
-# chain runs up the first unit and zigzags on, so the enable pfet feeds the
-# first unit's bottom head, the tap is the joint above it and the last unit's
-# bottom head is on vss.
+# One row of equal 6 kohm units with a dummy at each end. The chain runs up
+# the first unit and zigzags on, so the enable pfet feeds the first unit's
+# bottom head and the tap is the joint above it. The chain ends on a top head,
+# and the foot units run down from it in parallel to vss.
 
 DIVIDER_W, DIVIDER_L = 1.41, 24.85
-DIVIDER_UNITS = 10
+DIVIDER_CHAIN = 7
+DIVIDER_FOOT  = 2
+DIVIDER_UNITS = DIVIDER_CHAIN + DIVIDER_FOOT
 DIVIDER_PITCH = 1.8
 
 
@@ -557,14 +559,19 @@ def divider_array(layout, x0, yc):
     array.tap = (array.x1, tap_y - 0.41, array.x2, tap_y)
 
     # chain joints, on the top heads after odd units and the bottom heads after even ones
-    for n in range(1, DIVIDER_UNITS):
+    if DIVIDER_CHAIN % 2 == 0:
+        raise ValueError("the divider's chain must end on a top head")
+    for n in range(1, DIVIDER_CHAIN):
         side = 2 if n % 2 else 1
         left, right = array.heads[n][side], array.heads[n + 1][side]
         canvas.box("m1", left[0], left[1], right[2], left[3])
 
-    # last unit and dummies on vss
-    _, bottom, _ = array.heads[DIVIDER_UNITS]
-    canvas.box("m1", bottom[0], tap_y - 0.41, bottom[2], bottom[3])
+    # foot units from the chain's end, dummies on vss
+    left, right = array.heads[DIVIDER_CHAIN][2], array.heads[DIVIDER_UNITS][2]
+    canvas.box("m1", left[0], left[1], right[2], left[3])
+    for n in range(DIVIDER_CHAIN + 1, DIVIDER_UNITS + 1):
+        _, bottom, _ = array.heads[n]
+        canvas.box("m1", bottom[0], tap_y - 0.41, bottom[2], bottom[3])
     for n, side in ((0, -1), (DIVIDER_UNITS + 1, 1)):
         xc, bottom, top = array.heads[n]
         outer = xc + side * (DIVIDER_W / 2 - 0.02)
