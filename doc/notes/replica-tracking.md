@@ -126,3 +126,93 @@ to 7.30 dB (ff_cold, code 13), 6.22 dB at tt with code 10.
 
 The gain rises by 0.2 to 0.5 dB, mostly because the wider M1 runs at a
 higher gm/Id at the same current (9.6 against 9.25 at 2 mA and tt).
+
+# Replica tracking at the low end of the LO range
+
+## Failure
+
+The datasheet allows the LO from -3 to 0 dBm a port, and replica_tracking
+was judged at 0 dBm alone. With the gate tap at 9/10 of the divider, the
+calibrated gain bench at -3 dBm (`signoff sim signoff/mixer.toml gain_lo_low
+--corner C --samples 0`, with --tracking added to the bench) read as below
+on the extracted level, and failed at all three corners.
+
+| LO | tt | ff_cold | ff_hot |
+|---|---|---|---|
+| -3 dBm, tap at 9/10 | -2.13 % | -2.55 % | -2.30 % |
+
+## Cause
+
+A weaker LO lifts the main tail less, so M1 gains less current by
+channel-length modulation and the main drop falls below the replica's. The
+9/10 tap was centred on the lift of a 0 dBm LO, where the row read -0.89 %
+(ff_hot) to +0.14 % (ss_cold), so the 1.7 % that the main drop loses at -3
+dBm was left outside the window at tt and ff, the corners that sat low
+already. Lowering M2r's gate lowers the replica tail and M1r's current, so
+calibration ends at a smaller replica drop for the same main drop, and
+every corner moves up. Centring the worst cases of the two levels, ss_cold
+at 0 dBm and ff_cold at -3 dBm, needed every corner moved up by about 1.2 %.
+
+## Attempts
+
+Each attempt was drawn in the core and passed `signoff extract
+signoff/mixer_core.toml mixer_core` and `signoff extract
+signoff/mixer_analog.toml mixer` before it was run. The figures are
+tracking_pct from single nominal runs on the extracted level, at the worst
+corner of each level.
+
+| attempt | tap | 0 dBm, ss_cold | -3 dBm, ff_cold | -3 dBm, ff_hot |
+|---|---|---|---|---|
+| 3b (as built) | 9/10, ten units | +0.14 % | -2.55 % | -2.30 % |
+| 4a | 7/8, eight units | +1.04 % | -1.74 % | -1.62 % |
+| 4b | 6.5/7.5, nine units | +1.36 % | -1.47 % | -1.39 % |
+
+Attempt 4a met both levels but left 0.26 % at ff_cold. From the two taps,
+the worst cases at the two levels balance near 0.865 of the string, which
+no tap of equal units in one chain reaches in the space right of Cc (13/15
+would need seventeen places, which run into the core's edge). Attempt 4b puts a parallel
+pair of units at the foot of a seven-unit chain, so the tap sits below one
+unit over six and a half, 0.867 of the string.
+
+## Result
+
+Attempt 4b is kept. The divider is nine equal 6 kohm res_high_po units in
+one row with a dummy at each end, the top unit, six units in series and a
+parallel pair to vss, fed through the existing enable pfet. The string of
+45 kohm draws at most 44 uA during calibration. M1r stays exactly M1/8.
+
+The gate and lo_bias below were read during calibration on the extracted
+level, from the replica deck of each corner's gain run at the stored code
+with the two nodes measured as well.
+
+| corner | VDD | gate | gate over lo_bias | divider top |
+|---|---|---|---|---|
+| tt | 1.80 V | 1.544 V | 0.259 V | 1.782 V |
+| ss_cold | 1.62 V | 1.387 V | 0.241 V | 1.601 V |
+| ss_hot | 1.62 V | 1.389 V | 0.237 V | 1.602 V |
+| ff_cold | 1.98 V | 1.699 V | 0.284 V | 1.961 V |
+| ff_hot | 1.98 V | 1.700 V | 0.283 V | 1.962 V |
+
+The 9/10 tap held the gate at 1.608 V at tt and 1.769 V at both ff corners,
+0.32 and 0.35 V over lo_bias, so the new tap is 63 to 70 mV lower. Note that
+lo_bias sits at 0.71 VDD, not 3/4 VDD, because of its enable switch.
+
+Tracking, code and gain at the kept tap, one nominal run a corner on the
+extracted level (`signoff sim signoff/mixer.toml gain --corner C --samples
+0` and the same with gain_lo_low), are given below. The -3 dBm runs at
+ss_cold and ss_hot are not judged and are given for completeness.
+
+| corner | code | 0 dBm tracking | 0 dBm gain | -3 dBm tracking | -3 dBm gain |
+|---|---|---|---|---|---|
+| tt | 10 | +0.61 % | 6.22 dB | -1.13 % | 6.03 dB |
+| ss_cold | 9 | +1.36 % | 7.27 dB | -0.95 % | 7.10 dB |
+| ss_hot | 8 | +1.05 % | 5.38 dB | -0.94 % | 5.20 dB |
+| ff_cold | 14 | +0.19 % | 7.46 dB | -1.47 % | 7.25 dB |
+| ff_hot | 12 | +0.03 % | 5.53 dB | -1.39 % | 5.31 dB |
+
+Both levels now hold within -1.47 and +1.36 %, with at least 0.53 % to
+either limit. Codes rose by one step at ss_hot (7 to 8) and ff_cold (13 to
+14), and the least gain rose from 5.13 to 5.38 dB (ss_hot). The calibration
+bench gave codes 8 to 14 over the five corners, and the wake bench 120 ns
+at ss_cold (`signoff sim signoff/mixer.toml wake --corner ss_cold
+--samples 0`).
