@@ -7,8 +7,8 @@
 .subckt replica vdd vss mirror rep en cal_en
 
 * replica of M1, seven of its 2.08 um fingers, exactly M1/8
-* The raised switch gate below sets this tail where the LO holds the main
-* tail, so the two share one channel-length modulation at every corner.
+* The raised switch gate below sets this tail within the range where the LO
+* holds the main tail, so the two share one channel-length modulation.
 XM1r     tail    mirror  vss  vss sky130_fd_pr__nfet_01v8 w=14.56 l=0.25 nf=7 ad=2.41 as=2.41 pd=18.96 ps=18.96
 * off dummy on M1r's last drain stripe, one of M1's fingers, gate on vss
 XMd1r    tail    vss     vss  vss sky130_fd_pr__nfet_01v8 w=2.08  l=0.25 nf=1 ad=0.3016 as=0.3016 pd=2.37 ps=2.37
