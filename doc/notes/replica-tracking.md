@@ -216,3 +216,8 @@ either limit. Codes rose by one step at ss_hot (7 to 8) and ff_cold (13 to
 bench gave codes 8 to 14 over the five corners, and the wake bench 120 ns
 at ss_cold (`signoff sim signoff/mixer.toml wake --corner ss_cold
 --samples 0`).
+
+Ten mismatch samples (`--samples 10`) of the calibration bench at ss_hot
+and ff_cold stored codes 5 to 15, and of the gain bench at ss_hot gave 4.95
+to 5.43 dB. The model bench agreed with the transistors within 0.03 dB at
+ss_hot and 0.27 dB at ff_cold.
