@@ -476,3 +476,87 @@ the table above. No requirement was eased.
        netlist, which the sign-off requires a bench to read.
      - a test of the deck's include order; noise_figure measured at the
        five corners in the next CI run
+
+7 Review of the drawn analog level
+==================================
+
+The landed drawn level was read by one reviewer with no part in it: the
+netlists, both layout scripts, the extracted level, the benches and the
+faults, with gain, tracking, calibration and comparator runs on the
+extracted level at single corners and at four supply crossings. A second
+set of runs measured the comparator with 40 mismatch samples, the gain and
+calibration at four crossings, the gain at the band edges and the two-tone
+at two corners. A fourth reviewer then read the plan for the calibration's
+accuracy on layout against the project. The findings below are numbered on
+from the table above. Findings 41, 43 and 44 concern the matched RF port,
+which is not built yet, and are not listed here. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - The comparator's two references straddled the core's supply
+       current. The core's only vdd feed was one met5 line 1.6 um wide and
+       about 105 um long with one via4 cut at each end, and the divider's
+       top unit landed on it upstream of the core. About 3.9 ohm carried
+       about 2.5 mA during calibration, so the tap and R_rep's head
+       differed by about 9.5 mV (calculated), more than the 8 mV comparator
+       budget. The capacitance-only extraction cannot see it, so no row
+       did.
+     - serious
+     - The divider's top unit and its C_k are referenced to R_rep's supply
+       head by a sense line that meets vdd there alone and carries only
+       the divider's 10 uA. The core is fed by two met4 straps onto both
+       ends of the load bus, from a 20 um met5 strap and a met5 band over
+       the core, with via arrays. The remaining difference is 0.385 mV,
+       counted from the scripts' squares and cuts (doc/notes/reference-sensing.md).
+     - make resistance (layout/mixer.py --resistance); replica_tracking
+       and cal_drop on the redrawn level
+   * - 38
+     - R_rep's two units were joined by a met2 line 0.4 um wide and 36 um
+       long, about 12 ohm with its vias (calculated), 1.5 % of 800 ohm,
+       while the Rc units left by short wide stubs. With 12 ohm inserted
+       at the joint of an extracted netlist, tracking read -2.55 % at
+       ff_hot against -0.89 %.
+     - moderate
+     - The load row is dummy, Rcp, Rcn, R_rep, R_rep, Rcn, Rcp, dummy, so
+       R_rep's units stand side by side and every group keeps its centroid
+       on the row's centre. They are joined by a met1 bridge of 0.44 ohm
+       with no via (0.055 % of 800 ohm, counted).
+     - make resistance; layout/mixer_core.py --centroids and its test;
+       lvs and core_gain of the redrawn core
+   * - 39
+     - The datasheet allows the LO from -3 to 0 dBm a port, but
+       replica_tracking was judged at 0 dBm alone. At -3 dBm it read
+       -2.13 % at tt, -2.55 % at ff_cold and -2.30 % at ff_hot, because
+       the 9/10 VDD gate tap of M2r copied the tail lift of a 0 dBm LO.
+     - moderate
+     - The tap moves to 6.5/7.5 of a nine-unit string (about 0.86 VDD),
+       midway between the tail lifts of the two LO levels
+       (doc/notes/replica-tracking.md). A project row holds tracking at
+       -3 dBm.
+     - replica_tracking at the five corners; replica_tracking_lo_low at
+       tt, ff_cold and ff_hot
+   * - 40
+     - The two-tone bench ran at the code pins' default 16, so the stretch
+       row iip3 was judged on a part that was not trimmed. At the
+       calibrated codes IIP3 is 0.5 to 1.0 dB lower.
+     - minor
+     - The two-tone bench calibrates first, like the gain benches, and the
+       recorded sweep prints the code that it ran at.
+     - iip3 at the calibrated code
+   * - 42
+     - A replica joint under 1 ohm needs more cuts or a wider strap, and
+       those are the lines that the layout_load_unit fault carried as
+       context, so the fault would stop applying and CI would fail.
+     - serious
+     - The 1 ohm includes the vias, and the patch is rewritten with the
+       new row. It bridges Rcn's unit at place 3 onto R_rep's joint and
+       still fails lvs.
+     - the layout_load_unit fault, caught by lvs of the drawn core
