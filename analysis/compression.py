@@ -1,7 +1,9 @@
 # ==============================================================================
 # compression.py : input 1 dB compression from a power staircase
 # ==============================================================================
-"""Input P1dB from one transient whose input power rises in equal steps.
+"""Input P1dB from one transient whose input power rises in steps. A band
+of steps may rise by a coarser amount, away from the small-signal steps and
+the knee, and P1dB is then refused if it falls on a coarse step.
 
 The tone is taken over the last part of every step. Without a reference
 column the gain of a step is the output tone in dBV (of the peak) less the
@@ -16,12 +18,29 @@ from analysis.tone import gain_db, tone
 from analysis.waveform import AnalysisError, ArgumentParser, positive, read, run
 
 
-def staircase(start_dbm, step_db, count):
+def staircase(start_dbm, step_db, count, coarse_db=None, coarse_first=0, coarse_count=0):
+    """Input power of every step. Steps coarse_first to coarse_first +
+    coarse_count - 1 (counted from 0) rise by coarse_db, the others by step_db."""
     if not step_db > 0:
         raise AnalysisError(f"staircase step {step_db} dB must be positive")
     if count < 2:
         raise AnalysisError("a staircase needs at least 2 steps")
-    return start_dbm + step_db * np.arange(count)
+    rises = np.full(count, float(step_db))
+    rises[0] = 0.0
+    if coarse_db is not None:
+        if not coarse_db > 0:
+            raise AnalysisError(f"coarse step {coarse_db} dB must be positive")
+        if not (1 <= coarse_first and coarse_count >= 1 and coarse_first + coarse_count <= count):
+            raise AnalysisError(f"coarse steps {coarse_first} to {coarse_first + coarse_count - 1} "
+                                f"do not lie inside a staircase of {count} steps")
+        rises[coarse_first:coarse_first + coarse_count] = coarse_db
+    return start_dbm + np.cumsum(rises)
+
+
+def levels(arguments):
+    """The staircase that a parsed command line describes."""
+    return staircase(arguments.start_dbm, arguments.step_db, arguments.steps,
+                     arguments.coarse_db, arguments.coarse_first, arguments.coarse_count)
 
 
 def step_gains(waveform, signal, frequency, levels_dbm, begin, duration, window,
@@ -43,8 +62,10 @@ def step_gains(waveform, signal, frequency, levels_dbm, begin, duration, window,
     return np.array(gains)
 
 
-def input_p1db(levels_dbm, gains_db, small_signal_steps=3):
-    """Input P1dB (dBm) and the small-signal gain (dB) from the step gains."""
+def input_p1db(levels_dbm, gains_db, small_signal_steps=3, finest_db=None):
+    """Input P1dB (dBm) and the small-signal gain (dB) from the step gains.
+    With finest_db set, a crossing between steps further apart is refused, so
+    that a staircase with coarse steps keeps its fine steps at the knee."""
     levels = np.asarray(levels_dbm, dtype=float)
     gains = np.asarray(gains_db, dtype=float)
     if not 1 <= small_signal_steps < len(gains):
@@ -67,6 +88,10 @@ def input_p1db(levels_dbm, gains_db, small_signal_steps=3):
             "so the staircase starts too high for a small-signal gain")
 
     low, high = crossing - 1, crossing
+    if finest_db is not None and levels[high] - levels[low] > finest_db + 1e-9:
+        raise AnalysisError(
+            f"gain fell 1 dB between {levels[low]:.4g} and {levels[high]:.4g} dBm, on a coarse step, "
+            "so the fine steps must be moved to cover the knee")
     fraction = (target - gains[low]) / (gains[high] - gains[low])
     return levels[low] + fraction * (levels[high] - levels[low]), small_signal
 
@@ -85,6 +110,9 @@ def build_parser():
     parser.add_argument("--start-dbm", type=float, required=True, help="input power of the first step")
     parser.add_argument("--step-db", type=float, required=True, help="power increase per step")
     parser.add_argument("--steps", type=int, required=True, help="number of steps")
+    parser.add_argument("--coarse-db", type=positive, help="power increase of the coarse steps")
+    parser.add_argument("--coarse-first", type=int, default=0, help="first coarse step, counted from 0")
+    parser.add_argument("--coarse-count", type=int, default=0, help="number of coarse steps")
     parser.add_argument("--from", dest="begin", type=float, required=True, help="start of the first step (s)")
     parser.add_argument("--duration", type=positive, required=True, help="length of a step (s)")
     parser.add_argument("--window", type=positive, required=True, help="measured end of each step (s)")
@@ -101,10 +129,11 @@ def measure(arguments):
         raise AnalysisError("--ref and --ref-freq go together")
 
     waveform = read(arguments.file)
-    levels = staircase(arguments.start_dbm, arguments.step_db, arguments.steps)
-    gains = step_gains(waveform, arguments.signal, arguments.freq, levels, arguments.begin,
+    powers = levels(arguments)
+    gains = step_gains(waveform, arguments.signal, arguments.freq, powers, arguments.begin,
                        arguments.duration, arguments.window, arguments.ref, arguments.ref_freq)
-    p1db, small_signal = input_p1db(levels, gains, arguments.small_signal_steps)
+    finest = arguments.step_db if arguments.coarse_db is not None else None
+    p1db, small_signal = input_p1db(powers, gains, arguments.small_signal_steps, finest)
 
     figures = [(arguments.name, p1db)]
     if arguments.gain_name:

@@ -59,9 +59,24 @@ def run(capsys, path, steps, *extra):
     return status, captured.out, captured.err
 
 
+def p1db_of(out):
+    name, value = out.split(" = ")
+    assert name == "p1db_dbm"
+    return float(value)
+
+
 @pytest.fixture(scope="module")
 def full_sweep(tmp_path_factory):
     return staircase_file(tmp_path_factory.mktemp("compression") / "sweep.txt", staircase(-30, 1, 31))
+
+
+# 2 dB steps from -26 to -14 dBm, 1 dB steps around the tanh knee
+COARSE = ["--coarse-db", "2", "--coarse-first", "3", "--coarse-count", "7"]
+
+
+@pytest.fixture(scope="module")
+def coarse_sweep(tmp_path_factory):
+    return staircase_file(tmp_path_factory.mktemp("compression") / "coarse.txt", staircase(-30, 1, 24, 2, 3, 7))
 
 
 # ------------------------------------------------------------------------------
@@ -83,6 +98,25 @@ def test_tanh_model_without_reference(capsys, full_sweep):
     name, value = out.split(" = ")
     assert name == "p1db_dbm"
     assert float(value) == pytest.approx(analytic_p1db(), abs=0.1)
+
+
+def test_coarse_band_reads_the_full_sweep_p1db(capsys, full_sweep, coarse_sweep):
+    status, out, err = run(capsys, full_sweep, 31)
+    assert status == 0, err
+    full = p1db_of(out)
+    status, out, err = run(capsys, coarse_sweep, 24, *COARSE)
+    assert status == 0, err
+    assert p1db_of(out) == pytest.approx(full, abs=1e-6)
+    assert p1db_of(out) == pytest.approx(analytic_p1db(), abs=0.1)
+
+
+def test_knee_on_a_coarse_step_is_refused(capsys, tmp_path):
+    # 2 dB steps up to -6 dBm put the tanh knee near -10.4 dBm on one
+    path = staircase_file(tmp_path / "late.txt", staircase(-30, 1, 21, 2, 3, 12))
+    status, out, err = run(capsys, path, 21, "--coarse-db", "2", "--coarse-first", "3", "--coarse-count", "12")
+    assert status == 1
+    assert out == ""
+    assert "on a coarse step" in err
 
 
 def test_staircase_that_never_compresses(capsys, tmp_path):
@@ -125,3 +159,35 @@ def test_crossing_inside_the_small_signal_steps():
 def test_falling_staircase_is_refused():
     with pytest.raises(AnalysisError, match="must be positive"):
         staircase(0, -1, 31)
+
+
+# ------------------------------------------------------------------------------
+# Coarse band
+# ------------------------------------------------------------------------------
+
+def test_coarse_band_levels():
+    # the staircase of the compression bench
+    expected = [-30, -29, -28, -26, -24, -22, -20, -18, -16, -14, -12, -10, -8, -7, -6, -5, -4, -3, -2, -1, 0]
+    assert staircase(-30, 1, 21, 2, 3, 10).tolist() == expected
+
+
+def test_without_a_coarse_band_the_steps_are_equal():
+    assert staircase(-30, 1, 31).tolist() == list(range(-30, 1))
+
+
+@pytest.mark.parametrize("first, count", [(0, 3), (3, 0), (15, 10)])
+def test_coarse_band_outside_the_staircase_is_refused(first, count):
+    with pytest.raises(AnalysisError, match="do not lie inside"):
+        staircase(-30, 1, 21, 2, first, count)
+
+
+def test_crossing_between_fine_steps_is_kept():
+    levels = [-30, -29, -28, -26, -24, -23, -22]
+    p1db, _ = input_p1db(levels, [10, 10, 10, 10, 9.5, 8.5, 7.0], finest_db=1)
+    assert p1db == pytest.approx(-23.5)
+
+
+def test_crossing_on_a_coarse_step_is_refused():
+    levels = [-30, -29, -28, -26, -24, -23]
+    with pytest.raises(AnalysisError, match="on a coarse step"):
+        input_p1db(levels, [10, 10, 10, 9.5, 8.5, 7.0], finest_db=1)
