@@ -22,6 +22,12 @@ calibrate: one calibration with the controller co-simulated
 * KLU solves the extracted core about a fifth faster than the default solver.
 .option klu
 
+* ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an
+* XSPICE device, here only the controller and its bridges. xtrtol puts back
+* the analog default, which left every code, cycle count and drop of the
+* calibration samples unchanged.
+.option xtrtol=7
+
 * device under test
 Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
 + code4 code3 code2 code1 code0 cal_en cal_clk cmp mixer
@@ -50,7 +56,7 @@ Rstart   start_source cal_start 50
 .meas tran code     param='(bit4>vdd/2)*16+(bit3>vdd/2)*8+(bit2>vdd/2)*4+(bit1>vdd/2)*2+(bit0>vdd/2)'
 .meas tran drop_start_mv avg par('1000*(v(vdd)-v(xdut.rep))') from='t_start+150n' to='t_start+200n'
 
-.tran 0.2n {t_stop} 0 0.2n
+.tran 0.2n {t_stop} 0 0.5n
 
 .control
 set num_threads=1
