@@ -181,6 +181,38 @@ def drift_conditions():
 
 
 # ------------------------------------------------------------------------------
+# Measuring cases
+# ------------------------------------------------------------------------------
+# One calibration can serve several runs of the measuring deck, each with its
+# own parameters, folder and post command output.
+
+def parameters(items):
+    found = {}
+    for item in items:
+        name, equals, value = item.partition("=")
+        if not (equals and name and value):
+            raise BenchError(f"'{item}' is not NAME=VALUE")
+        found[name] = value
+    return found
+
+
+def post(command, folder):
+    done = subprocess.run(command, shell=True, cwd=folder, capture_output=True, text=True, env=with_analysis())
+    sys.stderr.write(done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"the post command failed in {folder.name}: {done.stderr.strip()[-300:]}")
+    return done.stdout
+
+
+def case_figure(text, figure):
+    """The one figure that the post command printed for a case."""
+    found = figures(text)
+    if len(found) != 1:
+        raise BenchError(f"case {figure}: the post command printed {len(found)} figures, not one")
+    return next(iter(found.values()))
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
@@ -193,11 +225,16 @@ def main():
     parser.add_argument("--figures", default="", help="comma-separated measures of the measuring deck to print")
     parser.add_argument("--drift", action="store_true",
                         help="calibrate at one end of temperature and supply, measure at the other")
+    parser.add_argument("--case", nargs="+", action="append", default=[], metavar=("FIGURE", "NAME=VALUE"),
+                        help="run the measuring deck again with these parameters added, in a folder of its own, "
+                             "and print the one figure of the post command there as FIGURE")
     parser.add_argument("--tracking", action="store_true",
                         help="also read the replica's drop at the stored code and print how far the measuring "
                              "deck's main_drop_mv sits from it")
     arguments = parser.parse_args()
     folder = Path(environment("SIGNOFF_DIR"))
+    if arguments.case and not arguments.post:
+        raise BenchError("--case measures with the post command, so it needs --post")
 
     link_controller(folder)
 
@@ -206,7 +243,7 @@ def main():
     print(f"code = {code}")
     print(f"cycles = {cycles}")
 
-    params = {"code": code} | dict(item.split("=", 1) for item in arguments.param)
+    params = {"code": code} | parameters(arguments.param)
     measured = figures(simulate(arguments.deck.resolve(), params, folder, measure_at))
     for name in filter(None, arguments.figures.split(",")):
         if name not in measured:
@@ -224,12 +261,14 @@ def main():
         print(f"tracking_pct = {tracking_pct(measured['main_drop_mv'], replica['drop_mv']):.6g}")
 
     if arguments.post:
-        done = subprocess.run(arguments.post, shell=True, cwd=folder, capture_output=True, text=True,
-                              env=with_analysis())
-        sys.stderr.write(done.stderr)
-        if done.returncode != 0:
-            raise BenchError(f"the post command failed: {done.stderr.strip()[-300:]}")
-        sys.stdout.write(done.stdout)
+        sys.stdout.write(post(arguments.post, folder))
+
+    for figure, *settings in arguments.case:
+        case_params = params | parameters(settings)
+        case_folder = folder / figure
+        case_folder.mkdir(exist_ok=True)
+        simulate(arguments.deck.resolve(), case_params, case_folder, measure_at)
+        print(f"{figure} = {case_figure(post(arguments.post, case_folder), figure):.6g}")
 
 
 if __name__ == "__main__":
