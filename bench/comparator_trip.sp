@@ -37,7 +37,9 @@ Xdut vdd 0 rf lo_p lo_n if_p if_n ibias vref en
 * comparator output load, one standard-cell input
 Ccmp     cmp       0       5f
 
-.tran 0.2n {t_settle+2*t_sweep} 0 0.2n
+* The truncation error sets the steps at each firing, so the 0.5 ns limit
+* only spans the quiet half-periods between them.
+.tran 0.2n {t_settle+2*t_sweep} 0 0.5n
 
 * ------------------------------------------------------------------------------
 * Measurements
