@@ -4,7 +4,8 @@
 # ==============================================================================
 """Run the calibration deck with the controller co-simulated, read the stored
 code, then run a measuring deck with that code on the code pins, in the same
-run folder. Both decks take the sign-off header and netlist of this run."""
+run folder, and once more in a folder of its own for each case. Every deck
+takes the sign-off header and netlist of this run."""
 
 import argparse
 import os
