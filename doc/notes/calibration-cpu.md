@@ -117,8 +117,15 @@ its code and 25 cycles, and the figures moved as below.
 | step_mv | 0.0051 mV | | |
 | start_mv | 0.0028 mV | | |
 
+The row comparator_trip is also judged at the other four corners, which
+ran without samples before and after the whole change (`signoff sim
+signoff/mixer.toml comparator --corner ss_cold,ss_hot,ff_cold,ff_hot
+--samples 0`). Each kept its code and 25 cycles, trip_mv moved by at most
+0.0023 mV, hysteresis_mv, step_mv and start_mv by at most 0.0020 mV, and the
+row's worst value went from 0.3835 to 0.3812 mV (ss_cold).
+
 The sweep moves the tap by about 1 mV a firing, so trip_mv moved by under
-a five-hundredth of that step and hysteresis_mv by under a hundredth.
+a four-hundredth of that step and hysteresis_mv by under a hundredth.
 
 The three isolation benches ran at the five corners before the change
 (`signoff sim signoff/mixer.toml isolation isolation_imbalanced
