@@ -554,7 +554,7 @@ def judged(out, row, corner="tt"):
 def staircase_gains(out):
     folder = run_folder(out, "compression", "tt")
     settings = post_settings("compression", "compression")
-    levels = compression.staircase(settings.start_dbm, settings.step_db, settings.steps)
+    levels = compression.levels(settings)
     gains = compression.step_gains(read(folder / settings.file), settings.signal, settings.freq, levels,
                                    settings.begin, settings.duration, settings.window)
     p1db, small_signal = compression.input_p1db(levels, gains, settings.small_signal_steps)

@@ -21,8 +21,7 @@ END = "<!-- characteristics: end -->"
 EXTRACTED = "extracted analog level"
 SOURCES = {
     "pins": EXTRACTED, "gain": EXTRACTED, "calibration": EXTRACTED, "compression": EXTRACTED,
-    "isolation": EXTRACTED, "isolation_imbalanced": EXTRACTED, "isolation_floor": EXTRACTED,
-    "power": EXTRACTED, "wake": EXTRACTED, "twotone": EXTRACTED, "drift": EXTRACTED,
+    "isolation": EXTRACTED, "power": EXTRACTED, "wake": EXTRACTED, "twotone": EXTRACTED, "drift": EXTRACTED,
     "gain_lo_low": EXTRACTED, "tracking": EXTRACTED, "comparator": EXTRACTED,
     "core": "extracted core alone",
     "powerdown": "extracted analog level, controller as kit cells",
