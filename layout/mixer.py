@@ -1149,9 +1149,17 @@ UNIT_OHMS       = 399.9
 
 
 def ohms(path):
+    """Resistance of segments given in squares of a metal or in parallel cuts of a via."""
     total = 0.0
-    for _, layer, amount in path:
-        total += mixer_core.SHEET[layer] * amount if layer in mixer_core.SHEET else mixer_core.CUT[layer] / amount
+    for segment, layer, amount in path:
+        if not amount > 0:
+            raise ValueError(f"{segment}: {amount} squares or cuts")
+        if layer in mixer_core.SHEET:
+            total += mixer_core.SHEET[layer] * amount
+        elif layer in mixer_core.CUT:
+            total += mixer_core.CUT[layer] / amount
+        else:
+            raise ValueError(f"{segment}: no sheet or cut value for {layer}")
     return total
 
 

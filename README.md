@@ -19,50 +19,86 @@ The datasheet (doc/datasheet.md) gives the pins, every figure with its
 minimum, typical and maximum over the corners, the curves, the calibration
 sequence, the model and what the runs leave out.
 
-## 1 Results
+## 1 Block diagram
 
-The figures come from one CI run of 2026-12-25 on a clean clone of commit
-f791876 (`bash .ci/run` with an empty HOME, which ends with `signoff run -j
+The diagram shows the analog level (circuit/mixer.sp, drawn by
+layout/mixer.py) and the controller beside it. The drawn core holds the bias
+DAC, the transconductor, the switching pair, the IF loads and the replica leg
+with its switch-gate divider. The reference divider's top is taken from
+R_rep's supply head by a sense line that carries only the divider's current.
+
+```
+ vdd ----+-----------+---------------+
+         |           |               +---- sense ------+
+         Rc          Rc            4 Rc              1 unit
+         |           |               |                 +---- tap
+ if_p ---+           +--- if_n       +---- rep       5 units
+         |           |               |                 |
+ lo_p -||- M2       M3 -||- lo_n    M2r -- 0.86 vdd   vref
+          \         /                |
+            tail                    M1r -- mirror      rep, tap --> StrongARM --> cmp
+             |                                                          |
+ rf --+-||-- M1 -- R_b -- mirror <-- bias_dac <-- code4..0 <-- controller
+      |                                                       (clk, rst_n, en,
+    50 ohm                                                     cal_start, cal_done)
+```
+
+## 2 Results
+
+The figures come from one CI run of 2026-12-26 on a clean clone of commit
+af75aaa (`bash .ci/run` with an empty HOME, which ends with `signoff run -j
 8` on signoff/mixer.toml, signoff/mixer_analog.toml and
 signoff/mixer_core.toml). All three configurations ended SIGNOFF PASS, and
-every one of the five planted faults was caught. Every row of
-signoff/mixer.toml ran on the analog level extracted from its layout
-(each run's cells.spice holds "mixer, extracted by Magic"), apart from the
-noise estimate, which runs on the level's schematics, and the controller's
-rows. An earlier CI run on commit cb84b53 gave the same values for every
-row, but left the noise estimate unmeasured (section 6 of
-doc/design_review.rst, finding 36). A last one on commit 4b6e880, after the
-pole fit was moved onto the shared line fit and the level's resistor rows
-were named by one helper (which draws the same GDS), gave the same values
-in all three files and ended SIGNOFF PASS on all three configurations.
-Section 5 of the datasheet gives every row with its minimum, typical and
-maximum, written by doc/characteristics.py from the values.csv files of the
-run on f791876. The main rows are given below.
+every one of the five planted faults was caught. The run took 24 min 45 s
+on this 8-core machine and 162 CPU-minutes (9,521 s user and 213 s system,
+section 4). Every row of signoff/mixer.toml ran on the analog level
+extracted from its layout (each run's cells.spice holds "mixer, extracted
+by Magic"), apart from the noise estimate, which runs on the level's
+schematics, and the controller's rows. The sign-off's values.csv labels the
+powerdown row's netlist "schematic", although its run's cells.spice holds
+the extraction too. Its deck also includes the routed controller as kit
+cells, and the source of the label was not traced further. Section 5 of the
+datasheet gives every row with its minimum, typical and maximum, written by
+doc/characteristics.py from the values.csv files of this run. The main rows
+are given below.
 
 | row | limit | least | greatest | worst at | source |
 |---|---|---|---|---|---|
-| conversion_gain (calibrated) | 3 to 9 dB | 5.13 dB | 7.30 dB | ss_hot, ff_cold | extracted analog level, every corner |
-| analog_gain (signoff/mixer_analog.toml) | 3 to 9 dB | 5.13 dB | 7.30 dB | ss_hot, ff_cold | extracted analog level, every corner |
-| replica_tracking | -2 to 2 % | -0.89 % | +0.14 % | ff_hot | extracted analog level, every corner |
-| comparator_offset, comparator_mean_offset | at most 8 mV (3 sigma), -2 to 2 mV (mean) | 7.12 mV | 0.09 mV | tt | drawn comparator through the level's pins, 10 samples |
-| model_agreement | at most 0.5 dB | 0.07 dB | 0.26 dB | ff_cold | model against the extracted level, every corner |
-| cal_drop | 160 to 240 mV | 193 mV | 206 mV | ss_hot | extracted level with the co-simulated routed controller, 10 samples a corner |
+| conversion_gain (calibrated) | 3 to 9 dB | 5.38 dB | 7.46 dB | ss_hot, ff_cold | extracted analog level, every corner |
+| analog_gain (signoff/mixer_analog.toml) | 3 to 9 dB | 5.38 dB | 7.46 dB | ss_hot, ff_cold | extracted analog level, every corner |
+| replica_tracking, LO at 0 dBm | -2 to 2 % | +0.03 % | +1.36 % | ss_cold | extracted analog level, every corner |
+| replica_tracking_lo_low, LO at -3 dBm | -2 to 2 % | -1.47 % | -1.13 % | ff_cold | extracted analog level, tt, ff_cold and ff_hot |
+| comparator_offset, comparator_mean_offset | at most 8 mV (3 sigma), -2 to 2 mV (mean) | 6.70 mV | -0.12 mV | tt | drawn comparator through the level's pins, 10 samples |
+| model_agreement | at most 0.5 dB | 0.03 dB | 0.27 dB | ff_cold | model against the extracted level, every corner |
+| cal_drop | 160 to 240 mV | 194 mV | 205 mV | tt | extracted level with the co-simulated routed controller, 10 samples a corner |
+| dac_headroom | codes 1 to 30 | 5 | 15 | ss_hot | the same calibrations |
 | wake_time | at most 200 ns | 98 ns | 120 ns | ss_cold | extracted level, every corner |
+| input_p1db | at least -15 dBm | -5.68 dBm | -2.71 dBm | ss_cold | extracted level, every corner |
 | lo_rf_isolation | at least 30 dB | 101.1 dB | 104.4 dB | ss_hot | extracted level, every corner |
 | powerdown_current | at most 10 uA | 1.26 uA | 1.26 uA | ff_hot | extracted level, routed controller as kit cells |
 | logic_bench, logic_reset | 0 | 0 | 0 | | RTL and routed netlist in Icarus |
 | setup_slack, hold_slack | at least 0 ns | 7.83 ns, 0.25 ns | | slow, fast | routed netlist, OpenROAD |
+| iip3 (stretch) | at least -6 dBm | +2.21 dBm | | tt | extracted level, calibrated first (code 10) |
 | replica_stress (signoff/mixer_core.toml) | -2 to 2 % | -0.62 % | -0.39 % | ss_cold | each drawn finger of M1, M1r and M_ref with its SA and SB, every corner |
 
 replica_tracking holds the main path's per-side drop (VDD less the mean of
 if_p and if_n over the gain window, LO and RF running, stored code) within
-2 % of the replica's drop from the same calibration. It failed at both fast
-corners (-2.1 and -3.0 % on the extracted core, in the runs recorded in
-doc/notes/replica-tracking.md) until M1 was made 56 fingers, so that M1r's seven
-are exactly M1/8, and M2r's gate was raised during calibration to 9/10 of
-VDD by a divider in the core, so that the replica tail sits where the LO
-holds the main tail. The cause and the three recorded attempts are in
-doc/notes/replica-tracking.md.
+2 % of the replica's drop from the same calibration. The datasheet allows
+the LO from -3 to 0 dBm a port, so replica_tracking_lo_low holds the same
+figure with the LO at -3 dBm. M2r's gate is raised during calibration by a
+divider in the core, so that the replica tail sits where the LO holds the
+main tail. The divider's tap was moved from 9/10 of VDD, which copied the
+tail lift of a 0 dBm LO and left the -3 dBm case at -2.13 to -2.55 %, to
+6.5/7.5 of its string (about 0.86 VDD), midway between the two levels. The
+causes and the recorded attempts are in doc/notes/replica-tracking.md.
+
+The comparator's tap and the replica now share one supply point. The
+reference divider's top meets vdd at R_rep's supply head alone, the core is
+fed by wide straps with via arrays, and R_rep's two units stand side by side
+with a joint of 0.44 ohm. The extraction holds capacitance only, so these
+paths are counted from the layout scripts (`make resistance`, section 3.2
+of the datasheet): the tap's and R_rep's supply points differ by 0.39 mV
+during calibration, against about 9.5 mV before (doc/notes/reference-sensing.md).
 
 The planted faults are patches that the sign-off applies to a copy. Their
 first lines say that each is a deliberate test bug.
@@ -72,14 +108,12 @@ first lines say that each is a deliberate test bug.
 | swapped_comparator | the comparator's inputs swapped in circuit/mixer.sp and in layout/mixer.py alike, so LVS matches; the level is drawn again | conversion_gain |
 | inverted_bit_decision | the SAR's bit decision inverted in the controller's RTL | logic_bench |
 | if_load_rc_halved | the four load units at the former 200 ohm width, in if_load.sp and the core's layout script alike, so LVS matches; both GDS files drawn again | model_gain |
-| layout_load_unit | an Rcn unit's output end moved onto the replica string in the core's layout script | lvs (signoff/mixer_core.toml) |
+| layout_load_unit | the met1 bridge of R_rep's joint stretched onto the Rcn unit beside it in the core's layout script | lvs (signoff/mixer_core.toml) |
 | layout_comparator_inputs | rep and tap crossed at the comparator's inputs in layout/mixer.py alone | lvs (signoff/mixer_analog.toml) |
 
 The pending list (signoff/pending, printed by CI) holds one item, the
-missed stretch row noise_figure (an estimate of 15.0 to 18.8 dB against 14 dB on the level's schematics).
-The tool row on the spec table's netlist label left the list: with the
-analog level as the one drawn leaf, the sign-off labels every row's netlist
-"configured", and each run's cells.spice names the extraction.
+missed stretch row noise_figure (an estimate of 15.0 to 18.8 dB against
+14 dB on the level's schematics).
 
 The real-number model (model/mixer_model.sv) takes gm, rDS and the pair's
 commutation factor from the blocks' schematics and Rc and C from the
@@ -88,7 +122,7 @@ calibrate to in the same run (bench/model.py). The controller's bench
 (bench/logic_tb.sv) closes the loop through the model's replica and a
 comparator with a stated offset, on the RTL and on the routed netlist.
 
-### 1.1 Drawn core
+### 2.1 Drawn core
 
 The core (mixer_core: bias DAC, transconductor, switching pair, IF loads and
 replica leg) is drawn by layout/mixer_core.py with klayout.db and measures
@@ -99,8 +133,8 @@ as follows.
 |---|---|
 | M1, M1r and M_ref | one continuous diffusion of 2.08/0.25 fingers, in the order 4 vss dummies, 28 of M1, an off dummy, 2 of M_ref, M1r's 7 with its middle finger on the row's centre, an off dummy, 1 of M_ref, an off dummy, 28 of M1 and 4 vss dummies |
 | M2, M3 | two-finger units in ABBA order on each side of M2r's 10 fingers, over M1r, in one diffusion closed by off dummies on the tail |
-| Rcp, Rcn and R_rep | one row of eight equal units (w 2.85, l 2.25, 399.9 ohm) in the order dummy, R_rep, Rcp, Rcn, Rcn, Rcp, R_rep, dummy, with Rcp and Rcn two units in parallel each and R_rep two in series |
-| M2r's gate divider | ten equal 6 kohm res_high_po units in one row with a dummy at each end |
+| Rcp, Rcn and R_rep | one row of eight equal units (w 2.85, l 2.25, 399.9 ohm) in the order dummy, Rcp, Rcn, R_rep, R_rep, Rcn, Rcp, dummy, with Rcp and Rcn two units in parallel each and R_rep two in series, joined by a met1 bridge across the 4.4 um gap between their bottom heads |
+| M2r's gate divider | nine equal 6 kohm res_high_po units in one row with a dummy at each end, one above the tap, six below it and a parallel pair at the foot |
 | DAC | four rows of 12 pfet units with the code switches below them, every unit's point mirror in its own group |
 
 The load row's centroid offsets below are printed by `python3
@@ -110,9 +144,19 @@ the row from its centre.
 | group | places in the row | centroid offset |
 |---|---|---|
 | dummy | 1, 8 | 0.000 um |
-| R_rep | 2, 7 | 0.000 um |
-| Rcp | 3, 6 | 0.000 um |
-| Rcn | 4, 5 | 0.000 um |
+| Rcp | 2, 7 | 0.000 um |
+| Rcn | 3, 6 | 0.000 um |
+| R_rep | 4, 5 | 0.000 um |
+
+The core's vdd enters by two met4 straps from the ring's top corners onto
+both ends of the load bus, each landing on a via3 array of 899 cuts. A sense
+line leaves R_rep's supply column by eight via1 cuts, runs on met2 between
+the supply heads and the bus, and reaches the core's top edge on met4 and
+met3, where the level joins it to the reference divider. It meets the vdd
+network at R_rep's column alone. `make resistance` (layout/mixer.py
+--resistance) counts the squares and cuts of these paths from the scripts'
+coordinates. The reading is in section 3.2 of the datasheet and the cause
+and fix in doc/notes/reference-sensing.md.
 
 Every finger of the matched devices is contacted at both ends and the gate
 rails are joined in metal at both ends of each row. The LO nets run on the
@@ -135,7 +179,7 @@ diffusion-edge stress, so the stress match of M1, M1r and M_ref rests on the
 layout (doc/notes/diffusion-stress.md). A picture of the core is in
 doc/layout.png.
 
-### 1.2 Drawn analog level
+### 2.2 Drawn analog level
 
 layout/mixer.py draws the analog level (circuit/mixer.sp) around the core's
 cell, which it places from layout/mixer_core.py without copying its
@@ -146,6 +190,12 @@ tap are labelled so that the flat extraction keeps their names. The level
 measures 160.0 by 302.0 um (48320 um2, the sign-off's figure
 mixer.area_um2) and passes DRC and LVS (signoff/mixer_analog.toml). A
 picture is in doc/layout-level.png.
+
+The vdd pin (14 um on met4 at the top edge) feeds a met5 strap 20 um wide
+that runs down over the divider's resistor row, and a met5 band crosses the
+top of the core. Both land on the core's straps by via4 arrays of 143, 144
+and 252 cuts. The divider's top unit and its C_k are off the divider's vdd
+strap and meet the core's sense line on C_k's met3 riser.
 
 | group | arrangement |
 |---|---|
@@ -170,11 +220,12 @@ mixer`) on the committed layout. The budget is 20 fF each.
 
 The switch gates reach rep through the replica's drain stripes in the
 core, where the replica switch stands between M2 and M3. The largest
-capacitances on rep and tap are to vdd (89 and 87 fF, the supply ends of
-R_rep and the divider) and vss (30 and 26 fF, the shields); rep and tap
-share 0.35 fF.
+capacitances on rep and tap are to vdd (130 and 90 fF, the supply ends of
+R_rep and the divider, with the met5 band over the replica's C_k) and vss
+(27 and 26 fF, the shields). rep and tap share 0.35 fF. These figures were
+read from `signoff extract` on commit af75aaa.
 
-## 2 Use
+## 3 Use
 
 Two commands build and check everything on a clean clone:
 
@@ -219,24 +270,36 @@ signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 The pins and their tolerances are in section 4 of the datasheet.
 
-## 3 Run time
+## 4 Run time
 
-The CI run of section 1 took 26 min 14 s on this 8-core machine with an
-empty HOME (the earlier one on commit cb84b53 26 min 52 s, the last one on
-commit 4b6e880 26 min 0 s). The flow took
-56 s with 8 threads, the project's own tests about a minute, the spec check
-of signoff/mixer.toml 1186 s and its three planted faults 186 s,
-signoff/mixer_analog.toml about 90 s (DRC 8 s, LVS 2 s, extraction 2 s, the
-gain bench 70 s, its fault 5 s) and signoff/mixer_core.toml about 65 s (DRC
-7 s, LVS 3 s, extraction 3 s, the core and stress benches 50 s). The longest
-single bench run was the compression staircase, 286 s with its calibration
-at ss_hot, followed by the wake transient (165 s at ff_hot). These are
-wall-clock times of runs that shared the machine, read from the run
-folders. The extracted level holds about three times the devices of its
-schematics, because every finger is a device of its own, so the long
-transients run at a 10 ps step with KLU.
+The CI run of section 2 took 24 min 45 s on this 8-core machine with an
+empty HOME, and 9,734 CPU-seconds (162 CPU-minutes, 9,521 s user and 213 s
+system, read by /usr/bin/time around `bash .ci/run`). A 2-core machine needs
+at least half of the CPU time, about 81 minutes, against CI's limit of 120.
+The flow took about 80 s with 8 threads and the project's own tests under a
+minute. signoff/mixer.toml took about 21 minutes, of which its spec check
+was 1088 s and its three planted faults 176 s, signoff/mixer_analog.toml
+68 s (DRC 10 s, LVS 3 s, extraction 3 s, the gain bench 62 s, its fault
+5 s) and signoff/mixer_core.toml 55 s (DRC 7 s, LVS 2 s, extraction 2 s,
+the core and stress benches 50 s). The longest single bench runs were the
+compression staircase, 250 to 282 s with its calibration, and the
+powerdown transient (223 s at ff_hot). These are wall-clock times of runs
+that shared the machine, read from the run folders.
 
-## 4 Layout of the repository
+The previous release's clean-clone run took 211 CPU-minutes. Most of the
+cut comes from the calibration transient, which about 130 runs of CI
+repeat. ngspice lowers the truncation tolerance trtol from 7 to 1 for the
+whole circuit once it holds an XSPICE device, here only the co-simulated
+controller and its bridges, so the deck restores it with `.option xtrtol=7`
+and steps at 0.5 ns at most. Its analysis time fell from 43.5 to 23.8 s a
+run, with every code, cycle count and drop of the 50 calibration samples
+unchanged. The compression staircase takes 2 dB steps away from its start
+and knee, and one calibration serves the three isolation cases. The checks
+are in doc/notes/calibration-cpu.md. The extracted level holds about three
+times the devices of its schematics, because every finger is a device of
+its own, so the long transients run at a 10 ps step with KLU.
+
+## 5 Layout of the repository
 
 | folder | contents |
 |---|---|

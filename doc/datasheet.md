@@ -49,16 +49,19 @@ The diagram shows the analog level (circuit/mixer.sp, drawn by
 layout/mixer.py) and the controller beside it. The drawn core (mixer_core)
 holds the bias DAC, the transconductor, the switching pair, the IF loads and
 the replica leg with its switch-gate divider; the level adds the comparator,
-the reference divider, the LO bias and the RF termination.
+the reference divider, the LO bias and the RF termination. The reference
+divider's top is taken from R_rep's supply head by a sense line that
+carries only the divider's current, so the tap and the replica share one
+supply point.
 
 ```
- vdd ----+-----------+---------------+------------------+
-         |           |               |                  |
-         Rc          Rc            4 Rc               1 unit
-         |           |               |                  +---- tap
- if_p ---+           +--- if_n       +---- rep        5 units
-         |           |               |                  |
- lo_p -||- M2       M3 -||- lo_n    M2r -- 0.9 vdd     vref
+ vdd ----+-----------+---------------+
+         |           |               +---- sense ------+
+         Rc          Rc            4 Rc              1 unit
+         |           |               |                 +---- tap
+ if_p ---+           +--- if_n       +---- rep       5 units
+         |           |               |                 |
+ lo_p -||- M2       M3 -||- lo_n    M2r -- 0.86 vdd   vref
           \         /                |
             tail                    M1r -- mirror      rep, tap --> StrongARM --> cmp
              |                                                          |
@@ -78,8 +81,8 @@ table gives.
 |---|---|
 | M1, M1r and M_ref | one diffusion of 2.08/0.25 fingers, in the order 4 vss dummies, 28 of M1, an off dummy, 2 of M_ref, M1r's 7 centred on the row, an off dummy, 1 of M_ref, an off dummy, 28 of M1 and 4 vss dummies |
 | M2, M3 | two-finger units in ABBA order on each side of M2r's 10 fingers, in one diffusion closed by off dummies |
-| Rcp, Rcn and R_rep | one row of eight 399.9 ohm units in the order dummy, R_rep, Rcp, Rcn, Rcn, Rcp, R_rep, dummy, with Rcp and Rcn two units in parallel each and R_rep two in series |
-| M2r's gate divider | ten equal units in one row with a dummy at each end |
+| Rcp, Rcn and R_rep | one row of eight 399.9 ohm units in the order dummy, Rcp, Rcn, R_rep, R_rep, Rcn, Rcp, dummy, with Rcp and Rcn two units in parallel each and R_rep two in series, joined by a met1 bridge of 0.44 ohm |
+| M2r's gate divider | nine equal units in one row with a dummy at each end, tapped at 6.5/7.5 of the string (one unit above the tap, six below and a parallel pair at the foot) |
 | comparator input pair | A A B B B B A A by finger in one diffusion, with an off dummy at each end |
 | sampling capacitors | dummy, A, B, B, A, dummy on one vss bottom plate |
 | latch and reset devices | each p-side device mirrored to its n-side image about the input pair's axis |
@@ -93,9 +96,34 @@ coordinates.
 | group | places in the row | centroid offset |
 |---|---|---|
 | dummy | 1, 8 | 0.000 um |
-| R_rep | 2, 7 | 0.000 um |
-| Rcp | 3, 6 | 0.000 um |
-| Rcn | 4, 5 | 0.000 um |
+| Rcp | 2, 7 | 0.000 um |
+| Rcn | 3, 6 | 0.000 um |
+| R_rep | 4, 5 | 0.000 um |
+
+### 3.2 Supply, sense and replica paths
+
+The extraction holds capacitance only, so the resistance of the paths that
+set the trimmed drop is counted from the layout scripts' own squares and
+cuts with the kit's typical sheet and cut values. `make resistance` prints
+the table below. The core's vdd enters by two met4 straps onto both ends of
+the load bus, fed from a 20 um met5 strap and a met5 band over the core by
+via arrays, and the reference divider's top unit and its C_k meet vdd only
+at R_rep's supply head, through a sense line.
+
+| path | current during calibration | resistance |
+|---|---|---|
+| vdd pin to the load bus at R_rep | 2.5 mA | 0.581 ohm (left feed alone, an upper bound) |
+| R_rep's supply stack to the sense tap | 0.25 mA | 0.489 ohm |
+| sense line to the divider's top unit | 10 uA | 12.24 ohm |
+| rep, R_rep to the comparator | none | 5.27 ohm |
+| tap, divider to the comparator | none | 4.65 ohm |
+| R_rep's joint | 0.25 mA | 0.442 ohm, 0.055 % of 800 ohm |
+| one Rc unit's output stub | 0.5 mA | 0.681 ohm, a side's two stubs 0.170 % of 200 ohm |
+
+The drop from the pin to R_rep's head is 1.57 mV. A sixth of it reaches
+the tap, because VREF is held 1.2 V below the pin, and the sense line adds
+0.12 mV, so the tap's and R_rep's supply points differ by 0.39 mV during
+calibration, against 8 mV for the comparator's whole offset.
 
 ## 4 Pins
 
@@ -148,6 +176,10 @@ substrate, the highest voltage that the IP's 1.8 V devices see, so a
 stronger LO than 0 dBm per port is not allowed. The row gain_lo_low holds
 the calibrated gain with the LO at -3 dBm per port at ss_hot, the corner
 with the least gain, which sets the low end of the tolerance (section 5).
+A weaker LO lifts the main tail less, so the main drop falls against the
+replica's. M2r's gate tap sits midway between the tail lifts of the two
+levels, and the row replica_tracking_lo_low holds the tracking with the LO
+at -3 dBm at tt, ff_cold and ff_hot, where it sits lowest.
 
 ### 4.2 IBIAS
 
@@ -170,40 +202,41 @@ core_gain and analog_gain are the specification's rows on the drawn core
 and the drawn analog level alone.
 
 <!-- characteristics: begin -->
-<!-- written by doc/characteristics.py from the values of the CI run of commit f791876 on 2026-12-25 (clean clone, .ci/run with an empty HOME) -->
+<!-- written by doc/characteristics.py from the values of the CI run of commit af75aaa on 2026-12-26 (clean clone, .ci/run with an empty HOME) -->
 
-The figures below are from the CI run of commit f791876 on 2026-12-25 (clean clone, .ci/run with an empty HOME). Min and max run over the corners and mismatch samples that each row names, typ is the nominal tt part, and where names the case nearest a limit. A sampled row's typ is the mean of its tt samples. Limits are the specification's or the project's own.
+The figures below are from the CI run of commit af75aaa on 2026-12-26 (clean clone, .ci/run with an empty HOME). Min and max run over the corners and mismatch samples that each row names, typ is the nominal tt part, and where names the case nearest a limit. A sampled row's typ is the mean of its tt samples. Limits are the specification's or the project's own.
 
 | row | limit | min | typ | max | unit | where | source |
 |---|---|---|---|---|---|---|---|
-| conversion_gain | 3 to 9 | 5.13 | 6.22 | 7.3 | dB | ff_cold | extracted analog level |
+| conversion_gain | 3 to 9 | 5.38 | 6.22 | 7.46 | dB | ff_cold | extracted analog level |
 | input_p1db | at least -15 | -5.68 | -4.12 | -2.71 | dBm | ss_cold | extracted analog level |
 | lo_rf_isolation | at least 30 | 101 | 103 | 104 | dB | ss_hot | extracted analog level |
 | active_power | at most 9 | 3.98 | 3.98 | 3.98 | mW | tt | extracted analog level |
 | powerdown_current | at most 10 | 1.26 |  | 1.26 | uA | ff_hot | extracted analog level, controller as kit cells |
 | wake_time | at most 200 | 98 | 108 | 120 | ns | ss_cold | extracted analog level |
 | cal_cycles | at most 40 | 25 | 25 | 25 | cycles | tt sample 1 | extracted analog level, 10 samples a corner |
-| cal_drop | 160 to 240 | 193 | 200 | 206 | mV | ss_hot sample 6 | extracted analog level, 10 samples a corner |
-| model_agreement | at most 0.5 | 0.0706 | 0.104 | 0.259 | dB | ff_cold | model |
+| cal_drop | 160 to 240 | 194 | 200 | 205 | mV | tt sample 10 | extracted analog level, 10 samples a corner |
+| model_agreement | at most 0.5 | 0.0289 | 0.104 | 0.271 | dB | ff_cold | model |
 | function_typical | 3 to 9 | 7.24 | 7.24 | 7.24 | dB | tt | extracted analog level |
 | logic_bench | at most 0 | 0 | 0 | 0 | failures | tt | RTL and routed netlist |
 | logic_reset | at most 0 | 0 | 0 | 0 | outputs | tt | RTL and routed netlist |
 | route_violations | at most 0 | 0 | 0 | 0 | violations | tt | routed netlist |
 | setup_slack | at least 0 | 7.83 | 7.83 | 7.83 | ns | tt | routed netlist |
 | hold_slack | at least 0 | 0.249 | 0.249 | 0.249 | ns | tt | routed netlist |
-| iip3 | at least -6 | 3.53 | 3.53 | 3.53 | dBm | tt | stretch, extracted analog level |
+| iip3 | at least -6 | 2.21 | 2.21 | 2.21 | dBm | tt | stretch, extracted analog level |
 | noise_figure | at most 14 | 15 | 17.1 | 18.8 | dB | ff_hot | stretch, estimate, schematics of the analog level |
-| kept_code_gain | 3 to 9 | 5.38 |  | 7.3 | dB | ff_cold | extracted analog level |
-| gain_mismatch | 3 to 9 | 4.98 |  | 7.57 | dB | ff_cold sample 1 | extracted analog level, 10 samples a corner |
-| dac_headroom | 1 to 30 | 5 | 9.7 | 16 | code | ss_hot sample 6 | extracted analog level, 10 samples a corner |
-| gain_lo_low | 3 to 9 | 4.97 |  | 4.97 | dB | ss_hot | extracted analog level |
-| replica_tracking | -2 to 2 | -0.891 | -0.41 | 0.142 | % | ff_hot | extracted analog level |
-| model_gain | 3 to 9 | 5.2 | 6.11 | 7.16 | dB | ss_cold | model |
+| kept_code_gain | 3 to 9 | 5.38 |  | 7.46 | dB | ff_cold | extracted analog level |
+| gain_mismatch | 3 to 9 | 4.94 |  | 7.56 | dB | ff_cold sample 5 | extracted analog level, 10 samples a corner |
+| dac_headroom | 1 to 30 | 5 | 9.6 | 15 | code | ss_hot sample 6 | extracted analog level, 10 samples a corner |
+| gain_lo_low | 3 to 9 | 5.2 |  | 5.2 | dB | ss_hot | extracted analog level |
+| replica_tracking | -2 to 2 | 0.0335 | 0.608 | 1.36 | % | ss_cold | extracted analog level |
+| replica_tracking_lo_low | -2 to 2 | -1.47 | -1.13 | -1.13 | % | ff_cold | extracted analog level |
+| model_gain | 3 to 9 | 5.41 | 6.11 | 7.19 | dB | ff_cold | model |
 | isolation_imbalanced | at least 30 | 63.2 | 63.5 | 64.1 | dB | ss_hot | extracted analog level |
-| isolation_floor | at least 50 | 304 | 311 | 311 | dB | ff_hot | extracted analog level |
-| comparator_trip | -3 to 3 | -0.108 | -0.108 | 0.383 | mV | ss_cold | extracted analog level |
-| comparator_offset | at most 8 | -6.95 |  | 7.12 | mV | tt, 3sigma of 10 samples | extracted analog level, 10 samples at tt, 3sigma |
-| comparator_mean_offset | -2 to 2 | 0.0856 |  | 0.0856 | mV | tt, mean of 10 samples | extracted analog level, 10 samples at tt, mean |
+| isolation_floor | at least 50 | 301 | 315 | 315 | dB | ss_hot | extracted analog level |
+| comparator_trip | -3 to 3 | -0.128 | -0.128 | 0.485 | mV | ss_cold | extracted analog level |
+| comparator_offset | at most 8 | -6.95 |  | 6.7 | mV | tt, 3sigma of 10 samples | extracted analog level, 10 samples at tt, 3sigma |
+| comparator_mean_offset | -2 to 2 | -0.123 |  | -0.123 | mV | tt, mean of 10 samples | extracted analog level, 10 samples at tt, mean |
 
 The drawn core alone, from its own configuration in the same run:
 
@@ -216,7 +249,7 @@ The drawn analog level, from its own configuration in the same run:
 
 | row | limit | min | typ | max | unit | where | source |
 |---|---|---|---|---|---|---|---|
-| analog_gain | 3 to 9 | 5.13 | 6.22 | 7.3 | dB | ff_cold | extracted analog level |
+| analog_gain | 3 to 9 | 5.38 | 6.22 | 7.46 | dB | ff_cold | extracted analog level |
 <!-- characteristics: end -->
 
 ## 6 Typical curves
@@ -420,7 +453,9 @@ applies.
   the power-down current, and the routed wires' capacitance is not in the
   SPICE netlist either.
 - Magic extracts capacitance only, so the level's wire resistance and
-  inductance are not simulated. The noise figure is an estimate from
+  inductance are not simulated. The resistance of the supply, sense, rep
+  and tap paths and of R_rep's joint is counted from the layout scripts
+  (section 3.2), not extracted. The noise figure is an estimate from
   frozen-state .noise runs on the analog level's schematics, because
   ngspice has no periodic noise analysis.
 - The model's gm, rDS and commutation factor come from the blocks'
