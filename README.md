@@ -244,13 +244,21 @@ corner is run with `signoff sim signoff/mixer.toml BENCH --corner tt`, on
 the extracted analog level, or on its schematics with `--schematic`.
 
 The sweeps too long for CI are make targets that rewrite their records in
-doc/, misses included. Each takes `CURVES_JOBS` cores (default 2). On a
-clean clone of commit cb84b53 with `CURVES_JOBS=8` and an empty HOME, run
-one after another after the CI run of that clone, `make curves` took 516 s,
-`make crossings` 349 s, `make twotone` 155 s and `make gain-code` 338 s,
-and `make sim` 61 s. Each record names that commit "with uncommitted
-changes": the changes were the records that the targets before it had
-rewritten in doc/.
+doc/, misses included. Each takes `CURVES_JOBS` cores (default 2). On the
+clean clone of commit af75aaa of section 2 with `CURVES_JOBS=8` and an empty
+HOME, run one after another after its CI run, `make twotone` took 228 s,
+`make curves` 544 s, `make gain-code` 416 s and `make crossings` 293 s. The
+two-tone sweep now calibrates at each point before its tones, and its page
+gives the stored code (10 at tt). Each record after the first names that
+commit "with uncommitted changes": the changes were the records that the
+targets before it had rewritten in doc/. Every crossing passed, with codes
+2 to 20 and trimmed drops of 191.5 to 205.5 mV over the mismatch samples
+(doc/crossings.md). The lowest code, 2, is at ff with high R and C, 85 C
+and IBIAS 11 uA, one step off the rail.
+
+`make resistance` prints the squares, cuts and resistance of the supply,
+sense, rep and tap paths and of R_rep's joint, counted from the layout
+scripts (section 3.2 of the datasheet).
 
 | target | record | what it runs |
 |---|---|---|

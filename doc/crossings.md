@@ -14,9 +14,9 @@ The table below gives the run that made this page.
 
 | item | value |
 |---|---|
-| date | 2026-12-25 19:12 UTC |
+| date | 2026-12-26 01:37 UTC |
 | command | `signoff run -j 8 crossings/mixer_crossings.toml` |
-| commit | cb84b53 with uncommitted changes |
+| commit | af75aaa with uncommitted changes |
 | verdict | PASS |
 
 ## 2 Corners and results
@@ -27,12 +27,12 @@ samples, and the gain is that of the nominal part.
 
 | corner | process | VDD (V) | T (C) | R and C | IBIAS (uA) | Rc (ohm) | codes | drop (mV) | gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_lowrc_cold_ib9 | ss | 1.62 | -40 | low R, low C | 9 | 167.5 | 20 22 19 17 21 16 19 18 17 17 | 197.9 to 203.3 | 6.50 |
-| ss_lowrc_hot | ss | 1.62 | 85 | low R, low C | 10 | 175.0 | 15 16 14 13 16 12 15 14 13 12 | 196.7 to 206.4 | 4.51 |
-| ss_highrc_cold_hv | ss | 1.98 | -40 | high R, high C | 10 | 221.2 | 9 10 8 6 9 5 8 7 6 6 | 196.5 to 206.6 | 7.47 |
-| ff_highrc_hot_ib11 | ff | 1.98 | 85 | high R, high C | 11 | 233.0 | 5 5 4 3 5 2 4 4 3 3 | 193.6 to 203.0 | 6.05 |
-| ff_highrc_cold | ff | 1.98 | -40 | high R, high C | 10 | 222.9 | 8 9 7 5 9 4 7 7 5 5 | 192.7 to 206.7 | 8.03 |
-| ff_lowrc_hot_lv | ff | 1.62 | 85 | low R, low C | 10 | 176.3 | 14 15 13 12 15 11 14 13 12 12 | 196.1 to 204.4 | 5.31 |
+| ss_lowrc_cold_ib9 | ss | 1.62 | -40 | low R, low C | 9 | 167.5 | 19 19 17 20 20 15 19 20 18 17 | 197.3 to 205.4 | 6.63 |
+| ss_lowrc_hot | ss | 1.62 | 85 | low R, low C | 10 | 175.0 | 14 14 13 15 15 11 14 15 13 13 | 195.3 to 203.2 | 4.51 |
+| ss_highrc_cold_hv | ss | 1.98 | -40 | high R, high C | 10 | 221.2 | 8 8 6 8 9 5 7 8 7 6 | 195.8 to 203.5 | 7.47 |
+| ff_highrc_hot_ib11 | ff | 1.98 | 85 | high R, high C | 11 | 233.0 | 4 4 3 5 5 2 4 5 3 3 | 191.5 to 205.5 | 6.05 |
+| ff_highrc_cold | ff | 1.98 | -40 | high R, high C | 10 | 222.9 | 7 7 6 8 8 4 7 8 6 5 | 194.1 to 205.1 | 8.03 |
+| ff_lowrc_hot_lv | ff | 1.62 | 85 | low R, low C | 10 | 176.3 | 14 13 12 14 15 11 13 14 12 12 | 193.7 to 203.9 | 5.47 |
 
 ## 3 Rows
 
@@ -40,6 +40,6 @@ The rows are judged as in the sign-off, and every miss stands as printed.
 
 | row | status | result |
 |---|---|---|
-| conversion_gain | pass | 8.02807 dB (at least 3, at most 9) at ff_highrc_cold; 6 values from 4.5057 to 8.0281 |
-| cal_drop | pass | 192.651 mV (at least 160, at most 240) at ff_highrc_cold sample 4; 60 values from 192.65 to 206.71 |
-| dac_headroom | pass | 2 code (at least 1, at most 30) at ff_highrc_hot_ib11 sample 6; 60 values from 2 to 22 |
+| conversion_gain | pass | 8.02807 dB (at least 3, at most 9) at ff_highrc_cold; 6 values from 4.5058 to 8.0281 |
+| cal_drop | pass | 191.528 mV (at least 160, at most 240) at ff_highrc_hot_ib11 sample 9; 60 values from 191.53 to 205.48 |
+| dac_headroom | pass | 2 code (at least 1, at most 30) at ff_highrc_hot_ib11 sample 6; 60 values from 2 to 20 |

@@ -16,14 +16,14 @@ The table below gives the runs that made this page.
 
 | item | value |
 |---|---|
-| commit | cb84b53 |
+| commit | af75aaa with uncommitted changes |
 | netlist | extracted analog level |
 | command | `signoff sim -j 8 signoff/mixer.toml compression wake --corner tt --out build/curves/tt` |
-| finished | 2026-12-25 19:02 UTC, exit status 0 |
+| finished | 2026-12-26 01:21 UTC, exit status 0 |
 | command | `signoff sim curves/mixer_curves.toml calibration_trace --corner tt --out build/curves/trace` |
-| finished | 2026-12-25 19:03 UTC, exit status 0 |
+| finished | 2026-12-26 01:21 UTC, exit status 0 |
 | command | `signoff sim -j 8 curves/mixer_curves.toml port_sweep --corner tt,ss_cold,ff_hot --out build/curves/ports` |
-| finished | 2026-12-25 19:06 UTC, exit status 0 |
+| finished | 2026-12-26 01:25 UTC, exit status 0 |
 
 ## 2 Curves
 
@@ -35,7 +35,7 @@ is checked against the figure that the bench printed.
 | doc/gain-rf.png | compression | extracted analog level | input P1dB -4.12 dBm |
 | doc/wake.png | wake | extracted analog level | wake time 108.0 ns |
 | doc/calibration.png | calibration_trace | extracted analog level | code 10 after 25 cycles |
-| doc/port.png | port_sweep | extracted analog level | -1 dB IF 206 MHz at tt, worst return loss 19.10 dB |
+| doc/port.png | port_sweep | extracted analog level | -1 dB IF 206 MHz at tt, worst return loss 19.09 dB |
 
 The gain of each 30 ns step of the staircase is taken over its last 20 ns and
 given against the mean of the first 3 steps. The wake plot gives the 100 MHz
@@ -84,8 +84,8 @@ loss is `-20 log10 |Gamma|`, in dB.
 | 1.875 | 20.87 | 19.47 | 19.30 |
 | 1.900 | 20.76 | 19.38 | 19.23 |
 | 1.925 | 20.65 | 19.29 | 19.16 |
-| 1.950 | 20.55 | 19.21 | 19.10 |
-| worst | 20.55 at 1950 MHz | 19.21 at 1950 MHz | 19.10 at 1950 MHz |
+| 1.950 | 20.55 | 19.21 | 19.09 |
+| worst | 20.55 at 1950 MHz | 19.21 at 1950 MHz | 19.09 at 1950 MHz |
 
 ### 3.3 LO feedthrough at the IF pins
 
@@ -95,6 +95,6 @@ that each corner stored.
 
 | corner | code | differential (mV) | common mode (mV) |
 |---|---|---|---|
-| tt | 10 | 114.0 | 0.00826 |
-| ss_cold | 9 | 101.0 | 0.00552 |
-| ff_hot | 12 | 131.6 | 0.0119 |
+| tt | 10 | 114.0 | 0.00211 |
+| ss_cold | 9 | 101.0 | 0.00248 |
+| ff_hot | 12 | 131.6 | 0.00258 |

@@ -187,7 +187,7 @@ IBIAS sets the DAC's unit current (IBIAS/2) and is sunk by the chip's bias
 block. The calibration absorbs 9 to 11 uA with every mismatch sample off both
 rails of the code (doc/crossings.md). The pin sits below VDD by the Vsg of
 the DAC's diode units and the drop of their switch copy. Its lowest voltage
-in the CI run of section 5 is 0.297 V, at ss_cold (1.62 V, -40 C) with 10 uA
+in the CI run of section 5 is 0.299 V, at ss_cold (1.62 V, -40 C) with 10 uA
 (figure ibias_v of the calibration bench, over every mismatch sample), which
 the sink must allow. The pin's voltage at 11 uA is not recorded.
 
@@ -286,7 +286,7 @@ comparator's decisions (`make curves`):
 
 Gain against IF at tt, the RF port's return loss at tt, ss_cold and
 ff_hot, and the LO feedthrough at the IF pins (`make curves`, port sweep on
-the extracted level at the stored code, commit cb84b53, doc/curves.md
+the extracted level at the stored code, commit af75aaa, doc/curves.md
 section 3):
 
 ![gain against IF and RF return loss](port.png)
@@ -295,9 +295,9 @@ section 3):
 |---|---|---|---|
 | gain at IF 50, 100, 150, 200 MHz | 6.41, 6.21, 5.91, 5.52 dB | 7.53, 7.27, 6.87, 6.37 dB | 5.67, 5.53, 5.30, 5.01 dB |
 | IF where the fitted single pole is 1 dB below its low-IF gain G0 | 206 MHz | 177 MHz | 243 MHz |
-| RF return loss, 1.85 to 1.95 GHz, worst | 20.55 dB at 1.95 GHz | 19.21 dB at 1.95 GHz | 19.10 dB at 1.95 GHz |
+| RF return loss, 1.85 to 1.95 GHz, worst | 20.55 dB at 1.95 GHz | 19.21 dB at 1.95 GHz | 19.09 dB at 1.95 GHz |
 | LO feedthrough at 1.8 GHz, differential | 114.0 mV peak | 101.0 mV peak | 131.6 mV peak |
-| LO feedthrough at 1.8 GHz, common mode | 0.008 mV peak | 0.006 mV peak | 0.012 mV peak |
+| LO feedthrough at 1.8 GHz, common mode | 0.002 mV peak | 0.002 mV peak | 0.003 mV peak |
 
 The -1 dB IF lies beyond the highest IF measured (200 MHz) at tt and ff_hot,
 so it rests on the fit there. The differential LO feedthrough is a property
@@ -350,7 +350,7 @@ tap_schematic about 204.3 mV in the model bench), which centres the trimmed
 drop on 200 mV. The remaining error is within half an LSB either way plus
 the comparator's offset, whose mean and three-sigma spread have rows of
 their own. Over the CI run's mismatch samples the trimmed drop lies within
-193 to 206 mV (cal_drop in section 5).
+194 to 205 mV (cal_drop in section 5).
 
 ### 7.3 Clock
 
@@ -405,8 +405,8 @@ parameters and gains below.
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 10 | 19.50 mS | 2.67 kohm | 0.983 | 199.7 ohm | 1.17 pF | 6.11 dB | 6.22 dB | 0.10 dB |
 | ss_cold | 9 | 20.59 mS | 2.31 kohm | 0.981 | 221.2 ohm | 1.30 pF | 7.16 dB | 7.27 dB | 0.11 dB |
-| ss_hot | 7 | 15.86 mS | 2.87 kohm | 0.969 | 231.2 ohm | 1.30 pF | 5.20 dB | 5.13 dB | 0.07 dB |
-| ff_cold | 13 | 24.87 mS | 2.33 kohm | 0.991 | 168.7 ohm | 1.05 pF | 7.04 dB | 7.30 dB | 0.26 dB |
+| ss_hot | 8 | 16.26 mS | 2.73 kohm | 0.971 | 231.2 ohm | 1.30 pF | 5.41 dB | 5.38 dB | 0.03 dB |
+| ff_cold | 14 | 25.36 mS | 2.26 kohm | 0.991 | 168.7 ohm | 1.05 pF | 7.19 dB | 7.46 dB | 0.27 dB |
 | ff_hot | 12 | 19.80 mS | 2.83 kohm | 0.984 | 176.3 ohm | 1.05 pF | 5.41 dB | 5.53 dB | 0.12 dB |
 
 The model leaves out compression, noise, LO feedthrough and the change of

@@ -19,12 +19,12 @@ so it exits with 1 wherever a code leaves that window.
 
 | item | value |
 |---|---|
-| commit | cb84b53 with uncommitted changes |
+| commit | af75aaa with uncommitted changes |
 | netlist | extracted analog level |
 | command | `signoff sim -j 8 signoff/mixer.toml pins --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at code=0,2,4,6,8,10,12,14,16,18,20,22,24,26,28,30,31 --out build/curves/gain-code` |
-| finished | 2026-12-25 19:19 UTC, exit status 1 |
+| finished | 2026-12-26 01:31 UTC, exit status 1 |
 | command | `signoff sim -j 8 signoff/mixer.toml gain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --out build/curves/calibrated` |
-| finished | 2026-12-25 19:20 UTC, exit status 0 |
+| finished | 2026-12-26 01:32 UTC, exit status 0 |
 
 ## 2 Calibrated code
 
@@ -34,8 +34,8 @@ The code chosen by calibration and the gain measured at it are given below.
 |---|---|---|
 | tt | 10 | 6.22 |
 | ss_cold | 9 | 7.27 |
-| ss_hot | 7 | 5.13 |
-| ff_cold | 13 | 7.30 |
+| ss_hot | 8 | 5.38 |
+| ff_cold | 14 | 7.46 |
 | ff_hot | 12 | 5.53 |
 
 ## 3 Gain against code

@@ -180,9 +180,13 @@ faults, which rerun their row at every corner).
 | total | | | 3,591 s, about 60 CPU-minutes |
 
 CI should therefore take about 211 - 60 = 151 CPU-minutes, about 76
-minutes on 2 cores. This is an estimate and not a measured CI run. Every
-calibration that later benches add (the two-tone, tracking at the low LO
-level) costs about 24 s of analysis rather than 44 s.
+minutes on 2 cores. Every calibration that later benches add (the two-tone,
+tracking at the low LO level) costs about 24 s of analysis rather than 44 s.
+
+The clean-clone CI run of commit af75aaa, which also holds those additions
+(four more calibrated gain runs at -3 dBm of LO and a calibrated two-tone),
+took 162 CPU-minutes (9,521 s user and 213 s system) and 24 min 45 s on 8
+cores, read by /usr/bin/time around `bash .ci/run` with an empty HOME.
 
 ## Left out
 
