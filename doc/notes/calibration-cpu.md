@@ -184,7 +184,7 @@ minutes on 2 cores. Every calibration that later benches add (the two-tone,
 tracking at the low LO level) costs about 24 s of analysis rather than 44 s.
 
 The clean-clone CI run of commit af75aaa, which also holds those additions
-(four more calibrated gain runs at -3 dBm of LO and a calibrated two-tone),
+(three more calibrated gain runs at -3 dBm of LO and a calibrated two-tone),
 took 162 CPU-minutes (9,521 s user and 213 s system) and 24 min 45 s on 8
 cores, read by /usr/bin/time around `bash .ci/run` with an empty HOME.
 
