@@ -51,7 +51,11 @@ af75aaa (`bash .ci/run` with an empty HOME, which ends with `signoff run -j
 signoff/mixer_core.toml). All three configurations ended SIGNOFF PASS, and
 every one of the five planted faults was caught. The run took 24 min 45 s
 on this 8-core machine and 162 CPU-minutes (9,521 s user and 213 s system,
-section 4). Every row of signoff/mixer.toml ran on the analog level
+section 4). A second clean-clone run on commit eec9400, which adds the
+records of section 3, these documents and a test of the resistance reading
+(306 tests against 299), gave the same values.csv files in all three
+configurations and ended SIGNOFF PASS on each, in 26 min 25 s and 175
+CPU-minutes. Every row of signoff/mixer.toml ran on the analog level
 extracted from its layout (each run's cells.spice holds "mixer, extracted
 by Magic"), apart from the noise estimate, which runs on the level's
 schematics, and the controller's rows. The sign-off's values.csv labels the
@@ -282,8 +286,13 @@ The pins and their tolerances are in section 4 of the datasheet.
 
 The CI run of section 2 took 24 min 45 s on this 8-core machine with an
 empty HOME, and 9,734 CPU-seconds (162 CPU-minutes, 9,521 s user and 213 s
-system, read by /usr/bin/time around `bash .ci/run`). A 2-core machine needs
-at least half of the CPU time, about 81 minutes, against CI's limit of 120.
+system, read by /usr/bin/time around `bash .ci/run`). The second run on
+commit eec9400 did the same work with the same values and took 26 min 25 s
+and 10,487 CPU-seconds (174.8 CPU-minutes, 10,263 s user and 224 s system).
+The machine is shared, and the same ngspice run has taken up to 40 % more
+CPU time from one run to the next under load (doc/notes/calibration-cpu.md),
+so the two figures bound the cost rather than fix it. At the higher figure
+a 2-core machine needs at least 88 minutes, against CI's limit of 120.
 The flow took about 80 s with 8 threads and the project's own tests under a
 minute. signoff/mixer.toml took about 21 minutes, of which its spec check
 was 1088 s and its three planted faults 176 s, signoff/mixer_analog.toml
