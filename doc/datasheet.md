@@ -123,7 +123,14 @@ at R_rep's supply head, through a sense line.
 The drop from the pin to R_rep's head is 1.57 mV. A sixth of it reaches
 the tap, because VREF is held 1.2 V below the pin, and the sense line adds
 0.12 mV, so the tap's and R_rep's supply points differ by 0.39 mV during
-calibration, against 8 mV for the comparator's whole offset.
+calibration, against 8 mV for the comparator's whole offset. That moves
+the trimmed drop by 0.2 % and the gain by under 0.02 dB (calculated).
+
+The joint adds 0.055 % to R_rep and the stubs 0.170 % to each side's Rc,
+so the main drop sits about 0.1 % above the replica's at the same current.
+That adds about +0.1 % to replica_tracking (calculated from the joint and
+the stubs alone), which the extraction cannot show. The row's simulated
+worst case, +1.36 % at ss_cold, would then read about +1.5 % against 2 %.
 
 ## 4 Pins
 

@@ -105,6 +105,13 @@ before. The two stubs of one side are 0.170 % of its 200 ohm. rep and tap
 carry no DC current, because the comparator samples them onto its 200 fF
 capacitors before it fires.
 
+What these leave in the figures was calculated, not simulated. The 0.385 mV
+moves the trimmed drop by 0.2 % of 200 mV, under 0.02 dB of gain. The joint
+and the stubs put Rc about 0.1 % higher against R_rep/4 than drawn units
+alone would, so the main drop sits about 0.1 % above the replica's, which
+adds about +0.1 % to replica_tracking. Its simulated worst case, +1.36 % at
+ss_cold, would read about +1.5 % against the row's 2 %.
+
 The capacitance-only extraction moves nothing of this, so the simulated
 figures are unchanged. `signoff run -j 3` of signoff/mixer_core.toml and of
 signoff/mixer_analog.toml both ended SIGNOFF PASS on the redrawn GDS, with
