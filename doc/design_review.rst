@@ -560,3 +560,10 @@ which is not built yet, and are not listed here. No requirement was eased.
        new row. It bridges Rcn's unit at place 3 onto R_rep's joint and
        still fails lvs.
      - the layout_load_unit fault, caught by lvs of the drawn core
+   * - 45
+     - The datasheet bounded device voltage with en high, though an LO kept
+       in power-down puts over VDD across M2 and M3, and omitted IBIAS line
+       capacitance from the wake.
+     - minor
+     - Datasheet sections 4.1 and 4.2 state both.
+     - none

@@ -143,7 +143,7 @@ drives code4..code0, cal_en and cal_clk.
 | rf | in | 50 ohm port, terminated on chip by four res_high_po units, AC coupled to M1's gate through 2 pF |
 | lo_p, lo_n | in | 50 ohm sources, 180 degrees apart, 0 dBm available per port, -3 to 0 dBm (section 4.1); not terminated on chip |
 | if_p, if_n | out | DC near VDD - 0.2 V, into 1 pF to ground and 2 kohm per side (4 kohm across) |
-| ibias | in | 10 uA within 10 %, sunk from the pin by the chip's bias block while en is high (section 4.2) |
+| ibias | in | 10 uA within 10 %, sunk from the pin by the chip's bias block while en is high, with no capacitance added on the line (section 4.2) |
 | vref | in | 1.2 V below VDD, loaded by 10 uA during calibration only; the tap scales with it, so 1 % of VREF moves the trimmed drop by 2 mV |
 | en | in | high: active. Low: mirror, DAC, switches, divider and replica off, code kept |
 | code4..code0 | in | DAC code from the controller |
@@ -164,11 +164,11 @@ The controller (rtl/calibration_controller.sv) has these pins of its own.
 ### 4.1 LO drive
 
 The switch gates sit at the lo_bias level (about three quarters of VDD) and
-swing with the LO through 1 pF. At 0 dBm per port they peak at the figures
-below, against vss and against the tail, from the lo_drive bench on the
-schematics of the pair and the LO bias (`signoff sim signoff/mixer.toml
-lo_drive --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on commit 0e1287e). The sign-off runs no
-row on that bench.
+swing with the LO through 1 pF. With en high and 0 dBm per port they peak
+at the figures below, against vss and against the tail, from the lo_drive
+bench on the schematics of the pair and the LO bias (`signoff sim
+signoff/mixer.toml lo_drive --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on
+commit 0e1287e). The sign-off runs no row on that bench.
 
 | corner | gate peak to vss | gate peak to tail |
 |---|---|---|
@@ -179,10 +179,17 @@ row on that bench.
 | ff_hot | 2.00 V | 0.92 V |
 
 At the fast corners and 1.98 V the gates reach 2.00 V against the
-substrate, the highest voltage that the IP's 1.8 V devices see, so a
-stronger LO than 0 dBm per port is not allowed. The row gain_lo_low holds
-the calibrated gain with the LO at -3 dBm per port at ss_hot, the corner
-with the least gain, which sets the low end of the tolerance (section 5).
+substrate, the highest voltage that the IP's 1.8 V devices see while en is
+high, so a stronger LO than 0 dBm per port is not allowed. With en low the
+divider is off at its top and its lower units hold lo_bias and the switch
+gates at vss, while the drains of M2 and M3 sit at VDD through Rc. An LO
+still driven in power-down then puts VDD plus the gate's LO swing between
+gate and drain of M2 and M3, which is more than the supply. No bench of the
+project measures that voltage.
+
+The row gain_lo_low holds the calibrated gain with the LO at -3 dBm per
+port at ss_hot, the corner with the least gain, which sets the low end of
+the tolerance (section 5).
 A weaker LO lifts the main tail less, so the main drop falls against the
 replica's. M2r's gate tap sits midway between the tail lifts of the two
 levels, and the row replica_tracking_lo_low holds the tracking with the LO
@@ -197,6 +204,15 @@ the DAC's diode units and the drop of their switch copy. Its lowest voltage
 in the CI run of section 5 is 0.299 V, at ss_cold (1.62 V, -40 C) with 10 uA
 (figure ibias_v of the calibration bench, over every mismatch sample), which
 the sink must allow. The pin's voltage at 11 uA is not recorded.
+
+The wake time of section 5 holds for a sink that is switched with en and
+adds no capacitance to the line, as in the wake bench. In power-down the pin
+sits at VDD, and at enable the sink alone slews it through the DAC's gates
+(about 0.9 pF) down to its operating level. Capacitance added on the line
+lengthens the wake roughly in proportion to the line's total. With half a
+picofarad added at ss_cold and IBIAS at 9 uA, the wake was seen to exceed
+the specification's 200 ns. No largest line capacitance is given, because
+no bench of the project runs with one added.
 
 ## 5 Electrical characteristics
 
