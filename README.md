@@ -289,10 +289,14 @@ empty HOME, and 9,734 CPU-seconds (162 CPU-minutes, 9,521 s user and 213 s
 system, read by /usr/bin/time around `bash .ci/run`). The second run on
 commit eec9400 did the same work with the same values and took 26 min 25 s
 and 10,487 CPU-seconds (174.8 CPU-minutes, 10,263 s user and 224 s system).
-The machine is shared, and the same ngspice run has taken up to 40 % more
-CPU time from one run to the next under load (doc/notes/calibration-cpu.md),
-so the two figures bound the cost rather than fix it. At the higher figure
-a 2-core machine needs at least 88 minutes, against CI's limit of 120.
+A third run, on commit a11610b, which changes only the datasheet and the
+design review, gave values.csv files that write the same datasheet table
+and took 29 min 53 s and 11,460 CPU-seconds (191 CPU-minutes, 11,220 s user
+and 240 s system). The machine is shared, and the same ngspice run has
+taken up to 40 % more CPU time from one run to the next under load
+(doc/notes/calibration-cpu.md), so the three figures show the spread of the
+cost rather than fix it. At the highest a 2-core machine needs at least 96
+minutes, against CI's limit of 120.
 The flow took about 80 s with 8 threads and the project's own tests under a
 minute. signoff/mixer.toml took about 21 minutes, of which its spec check
 was 1088 s and its three planted faults 176 s, signoff/mixer_analog.toml
