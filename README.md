@@ -289,8 +289,8 @@ empty HOME, and 9,734 CPU-seconds (162 CPU-minutes, 9,521 s user and 213 s
 system, read by /usr/bin/time around `bash .ci/run`). The second run on
 commit eec9400 did the same work with the same values and took 26 min 25 s
 and 10,487 CPU-seconds (174.8 CPU-minutes, 10,263 s user and 224 s system).
-A third run, on commit a11610b, which changes only the datasheet and the
-design review, gave values.csv files that write the same datasheet table
+A third run, on commit a11610b, which differs from the second only in
+documents, gave values.csv files that write the same datasheet table
 and took 29 min 53 s and 11,460 CPU-seconds (191 CPU-minutes, 11,220 s user
 and 240 s system). The machine is shared, and the same ngspice run has
 taken up to 40 % more CPU time from one run to the next under load
